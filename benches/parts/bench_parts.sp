@@ -1,0 +1,59 @@
+* ==============================================================================
+*  bench_parts.sp    Shared testbench sources, electrode and sampler
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+*  Electrode
+* ------------------------------------------------------------------------------
+
+* Tissue source behind the 200 pF probe electrode. The electrode is the
+* bench's own capacitor, so it may be ideal.
+.subckt bench_electrode tissue vin
+Cel tissue vin 200p
+.ends bench_electrode
+
+* ------------------------------------------------------------------------------
+*  Supplies and references
+* ------------------------------------------------------------------------------
+
+* 500 nA from vdd into the ibias pin
+.subckt bench_bias ibias vdd
+Ibias vdd ibias 500n
+.ends bench_bias
+
+* Mid-rail reference through a 1 kOhm source impedance with its bypass, half
+* of the supply node so that it follows a supply ramp
+.subckt bench_vcm vcm vdd vss
+Eref ref vss vdd vss 0.5
+Rref ref vcm 1k
+Cref vcm vss 100p
+.ends bench_vcm
+
+* ------------------------------------------------------------------------------
+*  Clock
+* ------------------------------------------------------------------------------
+
+* 20 kHz with 5 ns edges through 1 kOhm, high half first
+.subckt bench_clock clk vss
+Vclk ck vss PULSE(0 {vdd} 0 5n 5n 24.995u 50u)
+Rclk ck clk 1k
+.ends bench_clock
+
+* Held clock for the .ac and .noise runs, sampler tracking
+.subckt bench_clock_high clk vss
+Vclk ck vss {vdd}
+Rclk ck clk 1k
+.ends bench_clock_high
+
+* ------------------------------------------------------------------------------
+*  Sampler
+* ------------------------------------------------------------------------------
+
+* SAR sampler input: transmission gate closed while clk is high, 2 pF MIM
+.subckt bench_sampler vout clk held vdd vss
+XMPI clkb clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNI clkb clk vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMN  vout clk  held vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP  vout clkb held vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCS  held vss sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62
+.ends bench_sampler

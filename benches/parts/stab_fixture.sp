@@ -1,0 +1,39 @@
+* ==============================================================================
+*  stab_fixture.sp    Channel blocks around a broken loop
+* ==============================================================================
+
+* Each stability deck adds the block it breaks. The break injects at node x on
+* the OTA side: a series source Vi from x to the network, a current source into
+* x, excited one at a time (Tian's method).
+
+.include benches/parts/bench_parts.sp
+.include benches/parts/posta.sp
+.param inject_voltage=1 spike=1 lna_reset=0
+
+Vdd  vdd  0 {vdd}
+Vdds vdds 0 {vdd}
+XIB  ibias vdd bench_bias
+XVCM vcm vdd 0 bench_vcm
+XEL  tissue vin bench_electrode
+Vsrc tissue 0 0
+XCK  clk 0 bench_clock_high
+
+Vmode mode_drive 0 {vdd*spike}
+Vrstl rstl_drive 0 {vdd*lna_reset}
+Vrstb rstb_drive 0 0
+Rmode mode_drive mode    1k
+Rrstl rstl_drive rst_lna 1k
+Rrstb rstb_drive rst_bpf 1k
+
+Vi x xn dc 0 ac {inject_voltage}
+Ii 0 x  dc 0 ac {1-inject_voltage}
+
+XBIAS ibias ib_lna ib_buf tail_s tail_f vcm_lna vrst vdd 0 posta_bias
+XCLK  clk mode rst_lna rst_bpf vrst ph1 ph1b ph2 ph2b m mb rb rbb es esb rstg vdd 0
++     posta_clkgen
+XSAM  vout clk held vdds 0 bench_sampler
+
+* core wire loads
+Cw_lna_out lna_out 0 20f
+Cw_bpf_out bpf_out 0 20f
+Cw_vout    vout    0 30f

@@ -1,0 +1,40 @@
+* stab_bpf.sp    Band-stage loop gain in both ranges
+.include benches/parts/stab_fixture.sp
+
+* loop broken at the OTA output
+XLNA vin 0 lna_out vcm_lna ib_lna rstg vdd 0 posta_lna
+XOTA vcm sn x tail_s tail_f es esb vdd 0 posta_bpf_ota
+XFB  lna_out vcm_lna sn xn vcm ph1 ph1b ph2 ph2b m mb rb rbb vdd 0 posta_bpf_fb
+Rlink xn bpf_out 1m
+XBUF bpf_out vout ib_buf vdd 0 posta_buf
+
+.control
+set num_threads=1
+ac dec 20 0.01 100meg
+let vx_v = v(x)
+let ix_v = i(vi)
+alterparam inject_voltage=0
+reset
+ac dec 20 0.01 100meg
+let vx_i = v(x)
+let ix_i = i(vi)
+let vx_v = ac1.vx_v
+let ix_v = ac1.ix_v
+wrdata tian_spike.txt vx_v ix_v vx_i ix_i
+
+alterparam inject_voltage=1
+alterparam spike=0
+reset
+ac dec 20 0.01 100meg
+let vx_v = v(x)
+let ix_v = i(vi)
+alterparam inject_voltage=0
+reset
+ac dec 20 0.01 100meg
+let vx_i = v(x)
+let ix_i = i(vi)
+let vx_v = ac3.vx_v
+let ix_v = ac3.ix_v
+wrdata tian_field.txt vx_v ix_v vx_i ix_i
+.endc
+.end

@@ -1,0 +1,41 @@
+* stab_lna.sp    LNA loop gain, normal and with the reset on
+.include benches/parts/stab_fixture.sp
+
+* loop broken at the OTA output
+XOTA inp inn x ib_lna vdd 0 posta_lna_ota
+XFB  vin 0 inp inn xn vcm_lna rstg vdd 0 posta_lna_fb
+Rlink xn lna_out 1m
+XBPF lna_out vcm_lna bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb
++    vdd 0 posta_bpf
+XBUF bpf_out vout ib_buf vdd 0 posta_buf
+
+.control
+set num_threads=1
+ac dec 20 0.01 100meg
+let vx_v = v(x)
+let ix_v = i(vi)
+alterparam inject_voltage=0
+reset
+ac dec 20 0.01 100meg
+let vx_i = v(x)
+let ix_i = i(vi)
+let vx_v = ac1.vx_v
+let ix_v = ac1.ix_v
+wrdata tian_main.txt vx_v ix_v vx_i ix_i
+
+alterparam inject_voltage=1
+alterparam lna_reset=1
+reset
+ac dec 20 0.01 100meg
+let vx_v = v(x)
+let ix_v = i(vi)
+alterparam inject_voltage=0
+reset
+ac dec 20 0.01 100meg
+let vx_i = v(x)
+let ix_i = i(vi)
+let vx_v = ac3.vx_v
+let ix_v = ac3.ix_v
+wrdata tian_rst.txt vx_v ix_v vx_i ix_i
+.endc
+.end

@@ -1,0 +1,90 @@
+* ==============================================================================
+*  posta_bias.spice    Reference mirrors, vcm_lna replica and tail sinks
+* ==============================================================================
+
+.subckt posta_bias ibias ib_lna ib_buf tail_s tail_f vcm_lna vrst vdd vss
+
+* ------------------------------------------------------------------------------
+*  Reference, wide-swing cascode
+* ------------------------------------------------------------------------------
+
+* Unit sink W=1 L=4 carries 250 nA. Ratios are set by repeated units, because
+* narrower devices lose about 13% to the narrow-width effect.
+XMC0A ibias vcn n0 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode, Vds of XM0 near 0.13 V
+XMC0B ibias vcn n0 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM0A  n0 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 2 units, 500 nA reference
+XM0B  n0 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Cascode gate branch. Its sink has no cascode, so the branch starts with the
+* reference current alone.
+XMS   pb ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ 250 nA
+XMPB  pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPC  vcn pb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ about 110 nA
+XMVC  vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ high density, sets vcn a Vdsat above the cascodes
+
+* ------------------------------------------------------------------------------
+*  Block sinks
+* ------------------------------------------------------------------------------
+
+* LNA, 500 nA
+XMC1A ib_lna vcn n1 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1B ib_lna vcn n1 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1A  n1 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1B  n1 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* buffer, 250 nA
+XMC2  ib_buf vcn n2 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2   n2 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vcm_lna replica, 250 nA
+XMC3  vcm_lna vcn n3 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3   n3 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+*  Band-stage tails
+* ------------------------------------------------------------------------------
+
+* 250 nA into a PMOS diode, then down to an NMOS diode at the tail density
+XMC4  pt vcn n4 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4   n4 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPT  pt pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4      $ 4 units, 62.5 nA each
+XMPS  ts pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ 62.5 nA
+XMNS  ts ts vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTS  tail_s ts vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ spike tail, 62.5 nA
+XMPF  tf pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ 62.5 nA
+XMNF  tf tf vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XMTF  tail_f tf vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ field tail, 3.9 nA
+
+* ------------------------------------------------------------------------------
+*  vcm_lna replica
+* ------------------------------------------------------------------------------
+
+* 1 MOhm keeps the replica tail 0.25 V below vdd at 250 nA
+XRH1  vdd rh1 vss sky130_fd_pr__res_high_po W=0.35 L=250
+XRH2  rh1 rh2 vss sky130_fd_pr__res_high_po W=0.35 L=250
+XRH3  rh2 rh3 vss sky130_fd_pr__res_high_po W=0.35 L=250
+XRH4  rh3 rsrc vss sky130_fd_pr__res_high_po W=0.35 L=250
+XMR   vcm_lna vcm_lna rsrc rsrc sky130_fd_pr__pfet_01v8 W=140 L=1 ad=40.6 as=40.6 pd=280.58 ps=280.58   $ one sixth of an input device, same density
+
+* ------------------------------------------------------------------------------
+*  LNA reset-gate level
+* ------------------------------------------------------------------------------
+
+* 250 nA into 200 PMOS units, one unit out gives 1.25 nA. Narrow devices do
+* not scale with width, so every ratio is a count of identical units.
+XMC5  ir vcn n5 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5   n5 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR  ir ir vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=200
+XMPO  vrst ir vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* 48 copies of the reset switch, so that one switch carries 26 pA and shows
+* UT/26 pA = 1 GOhm at Vds = 0
+XMND  vrst vrst vcm_lna vcm_lna sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=48
+
+* wire loads
+Cw_vcn     vcn     vss 10f
+Cw_vcm_lna vcm_lna vss 50f
+Cw_vrst    vrst    vss 20f
+Cw_tail_s  tail_s  vss 10f
+Cw_tail_f  tail_f  vss 10f
+.ends posta_bias

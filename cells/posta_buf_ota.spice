@@ -1,0 +1,48 @@
+* ==============================================================================
+*  posta_buf_ota.spice    Output buffer OTA, two-stage Miller
+* ==============================================================================
+
+.subckt posta_buf_ota inp inn out ib vdd vss
+
+* ------------------------------------------------------------------------------
+*  Bias
+* ------------------------------------------------------------------------------
+
+XM8  ib    ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9  as=2.9  pd=20.58  ps=20.58   $ lvt, ib sits near vdd - 0.5 V
+XM9  nbias ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9  as=2.9  pd=20.58  ps=20.58   $ 1:1, 250 nA
+XM10 nbias nbias vss  vss  sky130_fd_pr__nfet_01v8     W=20 L=2 ad=5.8  as=5.8  pd=40.58  ps=40.58   $ weak inversion, low Vdsat
+
+* ------------------------------------------------------------------------------
+*  Input stage
+* ------------------------------------------------------------------------------
+
+* The pair sits in an isolated p-well (deep n-well at vdd) tied to its common
+* source. Without body effect the input reaches about 20 mV lower at ss_cold.
+XM1  stage1 inp  tail tail sky130_fd_pr__nfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ lvt, gm/ID 29, low Vgs
+XM2  mirror inn  tail tail sky130_fd_pr__nfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ matches XM1
+XM3  mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5  L=1 ad=1.45 as=1.45 pd=10.58  ps=10.58   $ lvt, pair Vds at vcm + 0.45 V
+XM4  stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5  L=1 ad=1.45 as=1.45 pd=10.58  ps=10.58   $ matches XM3
+XM5  tail  nbias vss  vss  sky130_fd_pr__nfet_01v8     W=20 L=2 ad=5.8  as=5.8  pd=40.58  ps=40.58   $ 250 nA, plain tail
+
+* ------------------------------------------------------------------------------
+*  Output stage
+* ------------------------------------------------------------------------------
+
+XM6  out   stage1 vdd vdd  sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58  ps=80.58   $ 8 x XM3, no systematic offset
+XM7  out   nbias vss  vss  sky130_fd_pr__nfet_01v8     W=80 L=2 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 4 x XM10, 1 uA
+XCc  stage1 out  sky130_fd_pr__cap_mim_m3_1 W=42 L=42                                                $ GBW near 150 kHz
+
+* ------------------------------------------------------------------------------
+*  Wire loads
+* ------------------------------------------------------------------------------
+
+* Cw_tail holds the p-well junction. Cc has its bottom plate on out, so its
+* 12% parasitic loads the driven node and not stage1.
+Cw_ib     ib     vss 10f
+Cw_nbias  nbias  vss 5f
+Cw_tail   tail   vss 50f
+Cw_mirror mirror vss 5f
+Cw_stage1 stage1 vss 5f
+Cw_out    out    vss 450f
+
+.ends posta_buf_ota

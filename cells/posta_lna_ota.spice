@@ -1,0 +1,57 @@
+* ==============================================================================
+*  posta_lna_ota.spice    LNA OTA, PMOS-pair two-stage Miller
+* ==============================================================================
+
+.subckt posta_lna_ota inp inn out ib vdd vss
+
+* ------------------------------------------------------------------------------
+*  Bias mirror
+* ------------------------------------------------------------------------------
+
+* 500 nA diode, gm/ID 14 at L 4
+XMB   ib   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 W=5   L=4   ad=1.45  as=1.45  pd=10.58  ps=10.58
+* Tail 3 uA, six units, Vdsat near 0.11 V
+XMT   tail ib   vdd  vdd  sky130_fd_pr__pfet_01v8 W=30  L=4   ad=8.7   as=8.7   pd=60.58  ps=60.58
+
+* ------------------------------------------------------------------------------
+*  Input pair and degenerated mirror
+* ------------------------------------------------------------------------------
+
+* Weak inversion, gm/ID 21, W and L from the 1/f and Cgg trade
+XM1   x    inp  tail tail sky130_fd_pr__pfet_01v8 W=840 L=1   ad=243.6 as=243.6 pd=1680.58 ps=1680.58
+XM2   d    inn  tail tail sky130_fd_pr__pfet_01v8 W=840 L=1   ad=243.6 as=243.6 pd=1680.58 ps=1680.58
+
+* Low-threshold mirror, so the diode side of the pair sits near the second-stage gate
+XM3   d    d    s3   vss  sky130_fd_pr__nfet_01v8_lvt W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XM4   x    d    s4   vss  sky130_fd_pr__nfet_01v8_lvt W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps=300.58
+
+* The 0.29 V drop holds the mirror's Gm near 0.14 gm1. It also puts the diode
+* at the second-stage gate, so both pair drains match and the offset that the
+* feedback network multiplies at DC stays small.
+XR3   s3   vss  vss  sky130_fd_pr__res_high_po W=0.35 L=195
+XR4   s4   vss  vss  sky130_fd_pr__res_high_po W=0.35 L=195
+
+* ------------------------------------------------------------------------------
+*  Second stage and compensation
+* ------------------------------------------------------------------------------
+
+* 1 uA, Vdsat at most 0.14 V over corners
+XM5   out  x    vss  vss  sky130_fd_pr__nfet_01v8 W=4   L=8   ad=1.16  as=1.16  pd=8.58   ps=8.58
+* Two units of the bias diode
+XM6   out  ib   vdd  vdd  sky130_fd_pr__pfet_01v8 W=10  L=4   ad=2.9   as=2.9   pd=20.58  ps=20.58
+
+* Closed-loop pole near 20 kHz at beta 0.0080
+XCC   x    out  sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+
+* ------------------------------------------------------------------------------
+*  Wire and bottom-plate loads
+* ------------------------------------------------------------------------------
+
+Cw_tail  tail vss 40f
+Cw_x     x    vss 10f
+Cw_d     d    vss 10f
+Cw_out   out  vss 250f
+Cw_inp   inp  vss 20f
+Cw_inn   inn  vss 20f
+
+.ends posta_lna_ota

@@ -1,0 +1,204 @@
+# ==============================================================================
+#  measure.py    Waveform and loop measurements of the benches
+# ==============================================================================
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+#  Input files
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, vectors):
+    """Columns of an ngspice wrdata file as arrays: the scale, then one array
+    per vector (complex when the file holds real and imaginary parts)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.size == 0 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: empty or not numeric")
+
+    columns = data.shape[1]
+    if columns == 2 * vectors:
+        scale = data[:, 0]
+        values = [data[:, 2 * k + 1] for k in range(vectors)]
+    elif columns == 3 * vectors:
+        scale = data[:, 0]
+        values = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
+    else:
+        raise MeasureError(f"{path}: {columns} columns for {vectors} vectors")
+    if np.any(np.diff(scale) <= 0):
+        raise MeasureError(f"{path}: scale is not increasing")
+    return scale, values
+
+
+# ------------------------------------------------------------------------------
+#  Sampling
+# ------------------------------------------------------------------------------
+
+def falling_edges(time, clock, threshold):
+    """Times at which the clock falls through the threshold, interpolated."""
+    above = clock > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = clock[index], clock[index + 1]
+    return t0 + (v0 - threshold) * (t1 - t0) / (v0 - v1)
+
+
+def held_samples(time, clock, held, threshold, delay, start=0.0):
+    """Values of the sampling capacitor a fixed delay after each falling clock
+    edge (the sampler opens there), from the time start on."""
+    edges = falling_edges(time, clock, threshold)
+    edges = edges[(edges >= start) & (edges + delay <= time[-1])]
+    if edges.size < 4:
+        raise MeasureError("fewer than four sampling edges")
+    return edges, np.interp(edges + delay, time, held)
+
+
+# ------------------------------------------------------------------------------
+#  Tones
+# ------------------------------------------------------------------------------
+
+def harmonic_fit(time, values, frequency, harmonics=1):
+    """Least-squares fit of an offset and harmonics 1..harmonics of a tone.
+    Returns the offset and the complex amplitude of each harmonic, with
+    values = offset + sum |c_k| sin(2 pi k f t + angle(c_k))."""
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if time.size < 2 * harmonics + 2:
+        raise MeasureError("too few samples for the fit")
+    columns = [np.ones_like(time)]
+    for k in range(1, harmonics + 1):
+        phase = 2 * np.pi * k * frequency * time
+        columns += [np.sin(phase), np.cos(phase)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    amplitudes = solution[1::2] + 1j * solution[2::2]
+    return solution[0], amplitudes
+
+
+def thd_percent(time, values, frequency, highest=9):
+    """THD in percent from harmonics 2 to highest of a sampled tone."""
+    _, amplitudes = harmonic_fit(time, values, frequency, highest)
+    fundamental = abs(amplitudes[0])
+    if fundamental == 0:
+        raise MeasureError("no fundamental")
+    return 100 * np.sqrt(np.sum(np.abs(amplitudes[1:]) ** 2)) / fundamental
+
+
+def gain_db(output_amplitude, input_amplitude):
+    if output_amplitude <= 0 or input_amplitude <= 0:
+        raise MeasureError("gain of a zero amplitude")
+    return 20 * np.log10(output_amplitude / input_amplitude)
+
+
+def multitone_gains(time, values, frequencies, amplitudes):
+    """Gain in dB of each tone of a multitone, by a joint least-squares fit."""
+    time = np.asarray(time, float)
+    columns = [np.ones_like(time)]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * time
+        columns += [np.sin(phase), np.cos(phase)]
+    if time.size < len(columns):
+        raise MeasureError("too few samples for the multitone")
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    fitted = np.hypot(solution[1::2], solution[2::2])
+    return np.array([gain_db(a, b) for a, b in zip(fitted, amplitudes)])
+
+
+# ------------------------------------------------------------------------------
+#  Corners
+# ------------------------------------------------------------------------------
+
+def _crossing_log(f0, f1, g0, g1, level):
+    x0, x1 = np.log10(f0), np.log10(f1)
+    return 10 ** (x0 + (level - g0) * (x1 - x0) / (g1 - g0))
+
+
+def lower_corner(frequencies, gains_db, drop=3.0):
+    """Highest frequency below the peak gain at which the gain is drop dB
+    under the peak, interpolated on a log axis."""
+    frequencies = np.asarray(frequencies, float)
+    gains_db = np.asarray(gains_db, float)
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("frequencies not increasing")
+    peak = int(np.argmax(gains_db))
+    level = gains_db[peak] - drop
+    for k in range(peak, 0, -1):
+        if gains_db[k - 1] <= level < gains_db[k]:
+            return _crossing_log(frequencies[k - 1], frequencies[k], gains_db[k - 1], gains_db[k], level)
+    raise MeasureError("gain never falls 3 dB below the peak at low frequency")
+
+
+def upper_corner(frequencies, gains_db, drop=3.0):
+    """Lowest frequency above the peak gain at which the gain is drop dB
+    under the peak, interpolated on a log axis."""
+    frequencies = np.asarray(frequencies, float)
+    gains_db = np.asarray(gains_db, float)
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("frequencies not increasing")
+    peak = int(np.argmax(gains_db))
+    level = gains_db[peak] - drop
+    for k in range(peak, len(gains_db) - 1):
+        if gains_db[k] > level >= gains_db[k + 1]:
+            return _crossing_log(frequencies[k], frequencies[k + 1], gains_db[k], gains_db[k + 1], level)
+    raise MeasureError("gain never falls 3 dB below the peak at high frequency")
+
+
+# ------------------------------------------------------------------------------
+#  Loop gain
+# ------------------------------------------------------------------------------
+
+def tian_loop_gain(vx_voltage, ix_voltage, vx_current, ix_current):
+    """Loop gain from the two runs of Tian's method. A series source Vi runs
+    from the driving side x to the load side, and a current source injects
+    into x. The first run excites Vi, the second the current source; vx is
+    the voltage at x and ix the current through Vi (ngspice's sign)."""
+    den = 2 * (ix_voltage * vx_current - vx_voltage * ix_current) + vx_voltage + ix_current
+    return -1 / (1 - 1 / den)
+
+
+def phase_margin(frequencies, loop_gain):
+    """Phase margin in degrees and the crossover frequency, at the first
+    fall of |T| through one. The phase is unwrapped from the lowest
+    frequency, where a negative-feedback loop gain is near 0 degrees."""
+    frequencies = np.asarray(frequencies, float)
+    loop_gain = np.asarray(loop_gain, complex)
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain below one at the lowest frequency")
+    index = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if index.size == 0:
+        raise MeasureError("loop gain never crosses one")
+    k = index[0]
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+    x0, x1 = np.log10(magnitude[k]), np.log10(magnitude[k + 1])
+    share = x0 / (x0 - x1)
+    crossover = 10 ** (np.log10(frequencies[k]) + share * np.log10(frequencies[k + 1] / frequencies[k]))
+    phase_at = phase[k] + share * (phase[k + 1] - phase[k])
+    return 180 + phase_at, crossover
+
+
+def dc_gain_db(loop_gain):
+    return 20 * np.log10(abs(loop_gain[0]))
+
+
+# ------------------------------------------------------------------------------
+#  Settling
+# ------------------------------------------------------------------------------
+
+def settling_time(time, error, tolerance):
+    """Time after which |error| stays within the tolerance, or an error
+    when it is outside at the last point."""
+    time = np.asarray(time, float)
+    outside = np.nonzero(np.abs(np.asarray(error, float)) > tolerance)[0]
+    if outside.size == 0:
+        return time[0]
+    if outside[-1] == time.size - 1:
+        raise MeasureError("not settled at the end of the record")
+    return time[outside[-1] + 1]
