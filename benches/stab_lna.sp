@@ -2,9 +2,10 @@
 .include benches/parts/stab_fixture.sp
 
 * loop broken at the OTA output
+Vi   x lna_out dc 0 ac {inject_voltage}
+Ii   0 x dc 0 ac {1-inject_voltage}
 XOTA inp inn x ib_lna vdd 0 posta_lna_ota
-XFB  vin 0 inp inn xn vcm_lna rstg vdd 0 posta_lna_fb
-Rlink xn lna_out 1m
+XFB  vin 0 inp inn lna_out vcm_lna rstg vdd 0 posta_lna_fb
 XBPF lna_out vcm_lna bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb
 +    vdd 0 posta_bpf
 XBUF bpf_out vout ib_buf vdd 0 posta_buf

@@ -10,89 +10,94 @@
 
 * The plate is parked on vcm_lna during reset, so the field potential present
 * at that instant is not stored on Cin2.
-XI1 ip rbb in      vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI2 ip rb  in      vdd sky130_fd_pr__pfet_01v8     W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI3 ip rb  vcm_lna vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1   ip  rbb  in      vss sky130_fd_pr__nfet_01v8_lvt  W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2   ip  rb   in      vdd sky130_fd_pr__pfet_01v8      W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI3   ip  rb   vcm_lna vss sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cin2, ten 1 pF units
-XC1  sn ip sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC2  sn ip sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC3  sn ip sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC4  sn ip sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC5  sn ip sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC6  sn ip sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC7  sn ip sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC8  sn ip sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC9  sn ip sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC10 sn ip sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC1   sn  ip  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC2   sn  ip  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC3   sn  ip  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC4   sn  ip  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC5   sn  ip  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC6   sn  ip  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC7   sn  ip  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC8   sn  ip  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC9   sn  ip  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC10  sn  ip  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 * ------------------------------------------------------------------------------
 *  Feedback capacitors
 * ------------------------------------------------------------------------------
 
-* Cf2, one unit
-XC11 sn out sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+* Cf2 trimmed to 0.958 pF, so the 1 kHz gain absorbs the highpass loss
+XC11  sn  out sky130_fd_pr__cap_mim_m3_1 W=21.74 L=21.74
 
-* Field-range Cf2 extension, nine units, switched on both plates and parked on
-* vcm in the spike range so that neither plate loads sn or out there
-XC12 ft fo sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC13 ft fo sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC14 ft fo sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC15 ft fo sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC16 ft fo sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC17 ft fo sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC18 ft fo sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC19 ft fo sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC20 ft fo sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+* Field extension of Cf2, nine units. Both plates are switched and parked on
+* vcm in the spike range, so that neither plate loads sn or out there.
+XC12  ft  fo  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC13  ft  fo  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC14  ft  fo  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC15  ft  fo  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC16  ft  fo  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC17  ft  fo  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC18  ft  fo  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC19  ft  fo  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC20  ft  fo  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
-* ft joins sn in the field range, so both switches sit in the vcm p-well
-XM1 ft mb sn  vcm sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM2 ft m  vcm vcm sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The extra 5 pF on ft lowers the field feedback factor to 0.4. For a given
+* field pole this raises the slew rate, since SR = 4*pi*f/(beta*gm/ID).
+XC21  ft  vss sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
 
-* output side, lvt to conduct at mid-rail at 1.62 V
-XM3 fo mb out vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4 fo m  out vdd sky130_fd_pr__pfet_01v8     W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM5 fo m  vcm vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ft joins sn in the field range, so both its switches sit in the vcm p-well
+XM1   ft  mb   sn      vcm sky130_fd_pr__nfet_01v8      W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM2   ft  m    vcm     vcm sky130_fd_pr__nfet_01v8      W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* out side, lvt so that the gate conducts at mid-rail at 1.62 V
+XM3   fo  mb   out     vss sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4   fo  m    out     vdd sky130_fd_pr__pfet_01v8      W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5   fo  m    vcm     vss sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 *  Field-range load
 * ------------------------------------------------------------------------------
 
-* sets the field pole with the field pair gm
-XC21 lt vss sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
-XC22 lt vss sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
+* 10 pF, sets the field pole with the field pair gm
+XC22  lt  vss sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
+XC23  lt  vss sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
 
-XM6 lt mb out vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM7 lt m  out vdd sky130_fd_pr__pfet_01v8     W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM8 lt m  vcm vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM6   lt  mb   out     vss sky130_fd_pr__nfet_01v8_lvt  W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7   lt  m    out     vdd sky130_fd_pr__pfet_01v8      W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8   lt  m    vcm     vss sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 *  SC resistor
 * ------------------------------------------------------------------------------
 
-* Cs for fs*Cs/(2*pi*Cf2) near 275 Hz
-XC23 sc vcm sky130_fd_pr__cap_mim_m3_1 W=6.41 L=6.41
+* Cs 86 fF, corner fs*Cs/(2*pi*Cf2) near 280 Hz at 20 kHz
+XC24  sc  vcm sky130_fd_pr__cap_mim_m3_1 W=6.41 L=6.41
 
-* ph1 samples out, ph2 dumps into sn
-XM9  sc ph1  out vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM10 sc ph1b out vdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM11 sc ph2  sn  vcm sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ph1 samples out, ph2 dumps into sn from the sampling edge on
+XM9   sc  ph1  out     vss sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM10  sc  ph1b out     vdd sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM11  sc  ph2  sn      vcm sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 *  Pseudo-resistor and reset
 * ------------------------------------------------------------------------------
 
-* Balanced nfet diode pair, 0.17 to 32 TOhm over the corners. A pfet pair
-* exceeds 1e16 Ohm at ss_cold, far below the simulator's junction gmin on sn,
-* and then the field-range operating point does not converge. The sn half sits
-* in a p-well on vcm. The out half has its own p-well on out, because an out
-* diffusion in a vcm well is forward biased at large swings and draws nA at 70 C.
-XM12 pm pm sn  vcm sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XM13 pm pm out out sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Balanced nfet diode pair, 0.17 TOhm at ff_hot to 32 TOhm at ss_cold. A pfet
+* pair exceeds 1e16 Ohm at ss_cold, well below the junction gmin that the
+* simulator puts on sn, and the field-range operating point then fails to
+* converge. The sn half sits in a p-well on vcm. The out half has its own
+* p-well on out, because an out diffusion in a vcm well is forward biased at
+* large swings and draws nA at 70 C.
+XM12  pm  pm   sn      vcm sky130_fd_pr__nfet_01v8      W=0.5  L=8    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM13  pm  pm   out     out sky130_fd_pr__nfet_01v8      W=0.5  L=8    ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * hard reset, split the same way, rm floats while off
-XM14 sn rb rm  vcm sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM15 rm rb out out sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM14  sn  rb   rm      vcm sky130_fd_pr__nfet_01v8      W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM15  rm  rb   out     out sky130_fd_pr__nfet_01v8      W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 *  Wire loads and bottom plates

@@ -3,8 +3,8 @@
 * ==============================================================================
 
 * Each stability deck adds the block it breaks. The break injects at node x on
-* the OTA side: a series source Vi from x to the network, a current source into
-* x, excited one at a time (Tian's method).
+* the OTA side: a series source Vi from x to the network and a current source
+* Ii into x, excited one at a time (Tian's method).
 
 .include benches/parts/bench_parts.sp
 .include benches/parts/posta.sp
@@ -24,9 +24,6 @@ Vrstb rstb_drive 0 0
 Rmode mode_drive mode    1k
 Rrstl rstl_drive rst_lna 1k
 Rrstb rstb_drive rst_bpf 1k
-
-Vi x xn dc 0 ac {inject_voltage}
-Ii 0 x  dc 0 ac {1-inject_voltage}
 
 XBIAS ibias ib_lna ib_buf tail_s tail_f vcm_lna vrst vdd 0 posta_bias
 XCLK  clk mode rst_lna rst_bpf vrst ph1 ph1b ph2 ph2b m mb rb rbb es esb rstg vdd 0
