@@ -12,9 +12,10 @@ Vrstb rstb_drive 0 PWL(0 0 100u {vdd} 3.3m {vdd} 3.30001m 0)
 
 .control
 set num_threads=1
-save v(clk) v(held) i(vdd)
+save v(clk) v(held) v(tissue) v(rst_lna) v(xdut.xlna.inn) v(xdut.xlna.inp) i(vdd)
 tran 1u 15m 0 2u uic
-wrdata tran.txt v(clk) v(held)
+let lna_diff = v(xdut.xlna.inn) - v(xdut.xlna.inp)
+wrdata tran.txt v(clk) v(held) v(tissue) v(rst_lna) lna_diff
 let idd = i(vdd)
 wrdata supply.txt idd
 .endc

@@ -8,16 +8,16 @@
 Vdd   vdd        0 {vdd}
 Vsrc  tissue     0 dc 0 SIN(0 2.5m 40)
 XCK   clk        0 bench_clock
-Vmode mode_drive 0 PWL(0 {vdd} 6.25m {vdd} 6.25001m 0)
+.param t_change=6.25m
+Vmode mode_drive 0 PWL(0 {vdd} {t_change} {vdd} {t_change+10n} 0)
 Vrstl rstl_drive 0 PWL(0 {vdd} 3.2m {vdd} 3.20001m 0)
-Vrstb rstb_drive 0 PWL(0 {vdd} 3.2m {vdd} 3.20001m 0 6.25m 0 6.25001m {vdd} 7.05m {vdd} 7.05001m 0)
+Vrstb rstb_drive 0 PWL(0 {vdd} 3.2m {vdd} 3.20001m 0 {t_change} 0 {t_change+10n} {vdd}
++                      {t_change+0.8m} {vdd} {t_change+0.80001m} 0)
 
 .control
 set num_threads=1
-save v(clk) v(held)
+save v(clk) v(held) v(tissue) v(mode)
 tran 2u 66.3m 0 4u
-wrdata tran.txt v(clk) v(held)
-let change = 6.25e-3
-wrdata change.txt change
+wrdata tran.txt v(clk) v(held) v(tissue) v(mode)
 .endc
 .end

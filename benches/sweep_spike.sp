@@ -22,8 +22,8 @@ Bsrc  tissue     0 V = 20u*(
 
 .control
 set num_threads=1
-save v(clk) v(held)
+save v(clk) v(held) v(tissue)
 tran 1u 15m 0 2u
-wrdata tran.txt v(clk) v(held)
+wrdata tran.txt v(clk) v(held) v(tissue)
 .endc
 .end

@@ -5,7 +5,8 @@
 * range with the clock running. THD comes from the held samples, because
 * the sampler's kick-back on vout lands on harmonics above the ninth.
 Vdd   vdd        0 {vdd}
-Vsrc  tissue     0 dc 0 SIN(0 250u 1k)
+.param tone_peak=250u
+Vsrc  tissue     0 dc 0 SIN(0 {tone_peak} 1k)
 XCK   clk        0 bench_clock
 Vmode mode_drive 0 {vdd}
 Vrstl rstl_drive 0 PWL(0 {vdd} 500u {vdd} 500.005u 0)
@@ -13,8 +14,8 @@ Vrstb rstb_drive 0 PWL(0 {vdd} 500u {vdd} 500.005u 0)
 
 .control
 set num_threads=1
-save v(clk) v(held)
+save v(clk) v(held) v(tissue)
 tran 1u 10m 0 2u
-wrdata tran.txt v(clk) v(held)
+wrdata tran.txt v(clk) v(held) v(tissue)
 .endc
 .end

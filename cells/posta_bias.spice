@@ -44,16 +44,17 @@ XM3   n3 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 p
 *  Band-stage tails
 * ------------------------------------------------------------------------------
 
-* 250 nA into a PMOS diode, then down to an NMOS diode at the tail density
+* 250 nA into 25 PMOS units of 10 nA, then to NMOS diodes of equal units. The
+* tail sinks are plain, so that the pair sources keep 0.2 V at ss_cold.
 XMC4  pt vcn n4 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4   n4 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPT  pt pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4      $ 4 units, 62.5 nA each
-XMPS  ts pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ 62.5 nA
-XMNS  ts ts vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTS  tail_s ts vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ spike tail, 62.5 nA
-XMPF  tf pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ 62.5 nA
-XMNF  tf tf vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-XMTF  tail_f tf vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ field tail, 3.9 nA
+XMPT  pt pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=25
+XMPS  ts pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8      $ 80 nA
+XMNS  ts ts vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMTS  tail_s ts vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ spike tail, 80 nA
+XMPF  tf pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ 10 nA
+XMNF  tf tf vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20
+XMTF  tail_f tf vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 $ field tail, 5.5 nA
 
 * ------------------------------------------------------------------------------
 *  vcm_lna replica

@@ -77,10 +77,13 @@ XM8   lt  m    vcm     vss sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.5  ad=0.12 as
 * Cs 86 fF, corner fs*Cs/(2*pi*Cf2) near 280 Hz at 20 kHz
 XC24  sc  vcm sky130_fd_pr__cap_mim_m3_1 W=6.41 L=6.41
 
-* ph1 samples out, ph2 dumps into sn from the sampling edge on
+* ph1 samples out, ph2 dumps into sn from the sampling edge on. The ph2
+* switch is split like the reset, since an sc diffusion in the vcm p-well is
+* forward biased while sc follows a low out and bends the SC resistor at 70 C.
 XM9   sc  ph1  out     vss sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM10  sc  ph1b out     vdd sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM11  sc  ph2  sn      vcm sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM11  sc  ph2  sd      vss sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM16  sd  ph2  sn      vcm sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 *  Pseudo-resistor and reset
@@ -110,6 +113,7 @@ Cw_fo  fo  vss 1.08p
 Cw_ft  ft  vss 3f
 Cw_lt  lt  vss 3f
 Cw_sc  sc  vss 2f
+Cw_sd  sd  vss 1f
 Cw_rm  rm  vss 1f
 Cw_pm  pm  vss 1f
 

@@ -49,6 +49,21 @@ XPV1  vin  gv   gv   vrefel sky130_fd_pr__pfet_01v8 W=0.42 L=0.4 ad=0.12 as=0.12
 XPV2  vrefel gv gv    vrefel sky130_fd_pr__pfet_01v8 W=0.42 L=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
+*  Well junctions
+* ------------------------------------------------------------------------------
+
+* The pseudo-resistor n-wells and the reset switches' isolated p-well all sit
+* on vcm_lna or vrefel, so their leakage never reaches inn or inp. The kit's
+* well diodes are estimates of a 5 um square well each, deep n-well at vdd.
+* The p-well to deep n-well diode is left out because its model stops the
+* operating point converging at ff_hot. It joins vcm_lna and vdd, two
+* low-impedance nodes.
+XDNN  vss  vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=25 perim=20
+XDNP  vss  vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=25 perim=20
+XDNV  vss  vrefel  sky130_fd_pr__model__parasitic__diode_ps2dn area=25 perim=20
+XDDN  vss  vdd     sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
+
+* ------------------------------------------------------------------------------
 *  Wire and bottom-plate loads
 * ------------------------------------------------------------------------------
 

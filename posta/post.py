@@ -10,14 +10,10 @@ import numpy as np
 
 from posta import measure
 
-CLOCK_HZ = 20e3
 HOLD_DELAY = 10e-6
 TONE_HZ = 1e3
-TONE_PEAK = 250e-6
 FIELD_HZ = 40.0
-FIELD_PEAK = 2.5e-3
 MULTITONE_HZ = np.arange(100.0, 3001.0, 100.0)
-MULTITONE_PEAK = 20e-6
 
 
 def emit(name, value):
@@ -35,14 +31,28 @@ def vdd():
     return float(os.environ["SIGNOFF_VDD"])
 
 
-def held(folder, name, start, stop=None):
-    """Held samples of the sampling capacitor between start and stop."""
-    time, (clock, cap) = measure.read_wrdata(folder / name, 2)
+def sampled(folder, name, vectors, start=0.0):
+    """Sampling instants after start, the held samples and the other
+    vectors of the file at those instants. The file holds clk, the
+    sampling capacitor and then the other vectors."""
+    time, values = measure.read_wrdata(folder / name, vectors)
+    clock, cap, others = values[0], values[1], values[2:]
     edges, samples = measure.held_samples(time, clock, cap, vdd() / 2, HOLD_DELAY, start)
-    if stop is not None:
-        keep = edges < stop
-        edges, samples = edges[keep], samples[keep]
-    return edges, samples
+    return edges, samples, [np.interp(edges, time, other) for other in others], (time, others)
+
+
+def tone_gain(edges, samples, source, frequency):
+    """Gain in dB of a sampled tone against the source at the same instants."""
+    _, out = measure.harmonic_fit(edges, samples, frequency, 1)
+    _, into = measure.harmonic_fit(edges, source, frequency, 1)
+    return measure.gain_db(abs(out[0]), abs(into[0]))
+
+
+def first_fall(time, values, threshold):
+    edges = measure.falling_edges(time, values, threshold)
+    if edges.size == 0:
+        raise measure.MeasureError("the control pin never falls")
+    return edges[0]
 
 
 # ------------------------------------------------------------------------------
@@ -80,29 +90,34 @@ def stability(folder, loops):
 # ------------------------------------------------------------------------------
 
 def tone_spike(folder):
-    edges, samples = held(folder, "tran.txt", 5e-3)
-    _, amplitudes = measure.harmonic_fit(edges, samples, TONE_HZ, 1)
-    emit("gain_db", measure.gain_db(abs(amplitudes[0]), TONE_PEAK))
+    edges, samples, (source,), _ = sampled(folder, "tran.txt", 3, 5e-3)
+    emit("gain_db", tone_gain(edges, samples, source, TONE_HZ))
     emit("thd_pct", measure.thd_percent(edges, samples, TONE_HZ))
 
 
 def sweep_spike(folder):
-    edges, samples = held(folder, "tran.txt", 5e-3)
-    gains = measure.multitone_gains(edges, samples, MULTITONE_HZ, np.full(MULTITONE_HZ.size, MULTITONE_PEAK))
+    edges, samples, (source,), _ = sampled(folder, "tran.txt", 3, 5e-3)
+    ones = np.ones(MULTITONE_HZ.size)
+    out = measure.multitone_gains(edges, samples, MULTITONE_HZ, ones)
+    into = measure.multitone_gains(edges, source, MULTITONE_HZ, ones)
+    gains = out - into
     emit("gain_peak_db", gains.max())
     emit("f_low_hz", measure.lower_corner(MULTITONE_HZ, gains))
 
 
 def channel(folder):
-    edges, samples = held(folder, "tran.txt", 0.0)
+    edges, samples, (source, _, _), (time, (_, reset, difference)) = sampled(folder, "tran.txt", 5)
     settled = edges >= edges[-1] - 5e-3
-    offset, amplitudes = measure.harmonic_fit(edges[settled], samples[settled], TONE_HZ, 1)
-    emit("gain_db", measure.gain_db(abs(amplitudes[0]), TONE_PEAK))
+    emit("gain_db", tone_gain(edges[settled], samples[settled], source[settled], TONE_HZ))
 
     # start-up: held samples within 2% of the final swing of the final fit
+    offset, amplitudes = measure.harmonic_fit(edges[settled], samples[settled], TONE_HZ, 1)
     fit = offset + np.imag(amplitudes[0] * np.exp(2j * np.pi * TONE_HZ * edges))
-    tolerance = 0.02 * abs(amplitudes[0])
-    emit("startup_ms", 1e3 * measure.settling_time(edges, samples - fit, tolerance))
+    emit("startup_ms", 1e3 * measure.settling_time(edges, samples - fit, 0.02 * abs(amplitudes[0])))
+
+    # LNA input difference 0.1 ms after its reset is released
+    release = first_fall(time, reset, vdd() / 2)
+    emit("lna_release_mv", 1e3 * abs(np.interp(release + 0.1e-3, time, difference)))
 
     time, (current,) = measure.read_wrdata(folder / "supply.txt", 1)
     window = time >= time[-1] - 5e-3
@@ -111,14 +126,29 @@ def channel(folder):
 
 
 def channel_modes(folder):
-    change = float((folder / "change.txt").read_text().split()[0])
-    edges, samples = held(folder, "tran.txt", change + 10e-3)
-    _, amplitudes = measure.harmonic_fit(edges, samples, FIELD_HZ, 1)
-    emit("field_gain_db", measure.gain_db(abs(amplitudes[0]), FIELD_PEAK))
+    time, values = measure.read_wrdata(folder / "tran.txt", 4)
+    change = first_fall(time, values[3], vdd() / 2)
+    edges, samples, (source, _), _ = sampled(folder, "tran.txt", 4, change + 10e-3)
+    emit("change_ms", 1e3 * change)
+    emit("field_gain_db", tone_gain(edges, samples, source, FIELD_HZ))
     emit("field_thd_pct", measure.thd_percent(edges, samples, FIELD_HZ, 5))
 
 
+def field_hot(folder):
+    time, (lna, vcm_lna, out, vcm, source) = measure.read_wrdata(folder / "levels.txt", 5)
+    window = time >= time[-1] - 0.2
+    t, relative = time[window], (lna - vcm_lna)[window]
+    offset, amplitudes = measure.harmonic_fit(t, relative, 10.0, 1)
+    emit("lna_shift_mv", 1e3 * offset)
+    emit("lna_peak_mv", 1e3 * abs(amplitudes[0]))
+    emit("lna_low_mv", 1e3 * relative.min())
+    emit("lna_high_mv", 1e3 * relative.max())
+    emit("field_gain_db", tone_gain(t, (out - vcm)[window], source[window], 10.0))
+    emit("field_thd_pct", measure.thd_percent(t, (out - vcm)[window], 10.0, 5))
+
+
 BENCHES = {
+    "field_hot": field_hot,
     "ac_field": ac_field,
     "ac_spike": ac_spike,
     "stab_lna": lambda folder: stability(folder, ["main", "rst"]),

@@ -1,0 +1,88 @@
+# ==============================================================================
+#  test_post.py    Bench figures from synthetic ngspice data
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from posta import post
+
+VDD = 1.8
+
+
+def clock(time):
+    return np.where((time % 50e-6) < 25e-6, VDD, 0.0)
+
+
+def write_columns(path, time, vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return tmp_path
+
+
+def figures(capsys):
+    result = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def test_tone_spike_gain_and_thd(folder, capsys):
+    time = np.arange(0, 10e-3, 0.5e-6)
+    source = 250e-6 * np.sin(2 * np.pi * 1e3 * time)
+    held = 0.9 - 1000 * source + 0.25 * 0.01 * np.sin(2 * np.pi * 3e3 * time)
+    write_columns(folder / "tran.txt", time, [clock(time), held, source])
+    assert post.main(["post", "tone_spike"]) == 0
+    result = figures(capsys)
+    assert result["gain_db"] == pytest.approx(60.0, abs=0.01)
+    assert result["thd_pct"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_channel_modes_finds_the_change(folder, capsys):
+    time = np.arange(0, 66.3e-3, 2e-6)
+    source = 2.5e-3 * np.sin(2 * np.pi * 40 * time)
+    mode = np.where(time < 6.25e-3, VDD, 0.0)
+    held = np.where(time < 6.25e-3, 0.3, 0.9 - 100 * source)
+    write_columns(folder / "tran.txt", time, [clock(time), held, source, mode])
+    assert post.main(["post", "channel_modes"]) == 0
+    result = figures(capsys)
+    assert result["change_ms"] == pytest.approx(6.25, abs=0.01)
+    assert result["field_gain_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_sweep_spike_corner(folder, capsys):
+    time = np.arange(0, 15e-3, 1e-6)
+    source = np.zeros_like(time)
+    held = np.full_like(time, 0.9)
+    for k, frequency in enumerate(post.MULTITONE_HZ):
+        ratio = frequency / 280.0
+        gain = 1000 * ratio / np.sqrt(1 + ratio ** 2)
+        phase = np.pi * (k + 1) ** 2 / 30
+        source += 20e-6 * np.sin(2 * np.pi * frequency * time + phase)
+        held += gain * 20e-6 * np.sin(2 * np.pi * frequency * time + phase + np.arctan(1 / ratio))
+    write_columns(folder / "tran.txt", time, [clock(time), held, source])
+    assert post.main(["post", "sweep_spike"]) == 0
+    result = figures(capsys)
+    assert result["f_low_hz"] == pytest.approx(280.0, rel=0.03)
+
+
+def test_missing_file_fails(folder, capsys):
+    assert post.main(["post", "tone_spike"]) == 1
+
+
+def test_garbled_file_fails(folder, capsys):
+    (folder / "tran.txt").write_text("0 1 0 0.9\n1e-6 x 1e-6 0.9\n")
+    assert post.main(["post", "tone_spike"]) == 1
+
+
+def test_unknown_bench_fails(folder):
+    assert post.main(["post", "nothing"]) == 2
