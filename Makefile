@@ -36,9 +36,9 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
 
 test: sizing unit signoff
 
@@ -50,7 +50,7 @@ oppoint:
 	$(PYTHON) -m posta.oppoint --config $(CONFIG) --out build/oppoint
 
 records:
-	$(PYTHON) -m posta.records --config $(CONFIG) --out build/records
+	$(PYTHON) -m posta.records --out build/records
 
 clean:
 	rm -rf build

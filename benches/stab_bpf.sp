@@ -11,12 +11,12 @@ XBUF bpf_out vout ib_buf vdd 0 posta_buf
 
 .control
 set num_threads=1
-ac dec 20 0.01 100meg
+ac dec 10 1e-7 100meg
 let vx_v = v(x)
 let ix_v = i(vi)
 alterparam inject_voltage=0
 reset
-ac dec 20 0.01 100meg
+ac dec 10 1e-7 100meg
 let vx_i = v(x)
 let ix_i = i(vi)
 let vx_v = ac1.vx_v
@@ -26,12 +26,12 @@ wrdata tian_spike.txt vx_v ix_v vx_i ix_i
 alterparam inject_voltage=1
 alterparam spike=0
 reset
-ac dec 20 0.01 100meg
+ac dec 10 1e-7 100meg
 let vx_v = v(x)
 let ix_v = i(vi)
 alterparam inject_voltage=0
 reset
-ac dec 20 0.01 100meg
+ac dec 10 1e-7 100meg
 let vx_i = v(x)
 let ix_i = i(vi)
 let vx_v = ac3.vx_v

@@ -11,12 +11,12 @@ XOTA bpf_out vout x ib_buf vdd 0 posta_buf_ota
 
 .control
 set num_threads=1
-ac dec 20 0.01 100meg
+ac dec 10 1e-7 100meg
 let vx_v = v(x)
 let ix_v = i(vi)
 alterparam inject_voltage=0
 reset
-ac dec 20 0.01 100meg
+ac dec 10 1e-7 100meg
 let vx_i = v(x)
 let ix_i = i(vi)
 let vx_v = ac1.vx_v

@@ -2,6 +2,8 @@
 #  measure.py    Waveform and loop measurements of the benches
 # ==============================================================================
 
+import warnings
+
 import numpy as np
 
 
@@ -17,7 +19,9 @@ def read_wrdata(path, vectors):
     """Columns of an ngspice wrdata file as arrays: the scale, then one array
     per vector (complex when the file holds real and imaginary parts)."""
     try:
-        data = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from None
     if data.size == 0 or not np.all(np.isfinite(data)):
@@ -32,9 +36,12 @@ def read_wrdata(path, vectors):
         values = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
     else:
         raise MeasureError(f"{path}: {columns} columns for {vectors} vectors")
-    if np.any(np.diff(scale) <= 0):
-        raise MeasureError(f"{path}: scale is not increasing")
-    return scale, values
+    # ngspice repeats a time point at some breakpoints; the later one stands
+    step = np.diff(scale)
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: scale is decreasing")
+    keep = np.append(step > 0, True)
+    return scale[keep], [value[keep] for value in values]
 
 
 # ------------------------------------------------------------------------------
@@ -114,39 +121,33 @@ def multitone_gains(time, values, frequencies, amplitudes):
 #  Corners
 # ------------------------------------------------------------------------------
 
-def _crossing_log(f0, f1, g0, g1, level):
-    x0, x1 = np.log10(f0), np.log10(f1)
-    return 10 ** (x0 + (level - g0) * (x1 - x0) / (g1 - g0))
+def _corner(frequencies, gains_db, drop, side):
+    """Frequency on one side of the peak gain at which the gain is drop dB
+    under the peak, interpolated on a log axis. side is -1 (below the peak,
+    the highest such frequency) or +1 (above it, the lowest)."""
+    frequencies = np.asarray(frequencies, float)
+    gains_db = np.asarray(gains_db, float)
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("frequencies not increasing")
+    peak = int(np.argmax(gains_db))
+    level = gains_db[peak] - drop
+    stop = 0 if side < 0 else len(gains_db) - 1
+    for k in range(peak, stop, side):
+        inner, outer = k, k + side
+        if gains_db[outer] <= level < gains_db[inner]:
+            x0, x1 = np.log10(frequencies[inner]), np.log10(frequencies[outer])
+            g0, g1 = gains_db[inner], gains_db[outer]
+            return 10 ** (x0 + (level - g0) * (x1 - x0) / (g1 - g0))
+    where = "low" if side < 0 else "high"
+    raise MeasureError(f"gain never falls {drop:g} dB below the peak at {where} frequency")
 
 
 def lower_corner(frequencies, gains_db, drop=3.0):
-    """Highest frequency below the peak gain at which the gain is drop dB
-    under the peak, interpolated on a log axis."""
-    frequencies = np.asarray(frequencies, float)
-    gains_db = np.asarray(gains_db, float)
-    if np.any(np.diff(frequencies) <= 0):
-        raise MeasureError("frequencies not increasing")
-    peak = int(np.argmax(gains_db))
-    level = gains_db[peak] - drop
-    for k in range(peak, 0, -1):
-        if gains_db[k - 1] <= level < gains_db[k]:
-            return _crossing_log(frequencies[k - 1], frequencies[k], gains_db[k - 1], gains_db[k], level)
-    raise MeasureError("gain never falls 3 dB below the peak at low frequency")
+    return _corner(frequencies, gains_db, drop, -1)
 
 
 def upper_corner(frequencies, gains_db, drop=3.0):
-    """Lowest frequency above the peak gain at which the gain is drop dB
-    under the peak, interpolated on a log axis."""
-    frequencies = np.asarray(frequencies, float)
-    gains_db = np.asarray(gains_db, float)
-    if np.any(np.diff(frequencies) <= 0):
-        raise MeasureError("frequencies not increasing")
-    peak = int(np.argmax(gains_db))
-    level = gains_db[peak] - drop
-    for k in range(peak, len(gains_db) - 1):
-        if gains_db[k] > level >= gains_db[k + 1]:
-            return _crossing_log(frequencies[k], frequencies[k + 1], gains_db[k], gains_db[k + 1], level)
-    raise MeasureError("gain never falls 3 dB below the peak at high frequency")
+    return _corner(frequencies, gains_db, drop, +1)
 
 
 # ------------------------------------------------------------------------------

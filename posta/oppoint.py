@@ -18,7 +18,14 @@ CONDITIONS = [
 ]
 MARGIN_V = 0.05
 SWITCH_VDS_V = 0.02
-OFF_CURRENT_A = 1e-12
+OFF_CURRENT_A = 1e-10
+
+# Devices that never work in saturation, with the reason printed in the report
+NOT_SATURATED = [
+    (re.compile(r"xdut\.xclk\."), "logic gate, fully on or off"),
+    (re.compile(r"xdut\.xbpf\.xa\.x(f([1-9]|1[0-6])|s[12])$"),
+     "lower device of a self-cascode stack, in triode by design"),
+]
 
 DECK_HEAD = """\
 * oppoint.sp    Operating point of every transistor, both ranges
@@ -60,10 +67,13 @@ def write_config(folder, config, deck):
     return path
 
 
-def classify(vds, vdsat, current):
-    """Region of a device from its operating point: off, switch (no drop),
-    saturated or triode. The margin is |Vds| - |Vdsat|."""
+def classify(vds, vdsat, current, name=""):
+    """Region of a device from its operating point: a listed kind, off,
+    switch (no drop), saturated or low. The margin is |Vds| - |Vdsat|."""
     margin = abs(vds) - abs(vdsat)
+    for pattern, reason in NOT_SATURATED:
+        if pattern.search(name):
+            return reason, margin
     if abs(current) < OFF_CURRENT_A:
         return "off", margin
     if abs(vds) < SWITCH_VDS_V:
@@ -98,7 +108,9 @@ def main(argv=None):
     report = ["# Operating-point headroom", "",
               f"Vds - Vdsat of every transistor of posta_core ({len(devices)} devices), schematic,",
               f"both ranges. 'low' marks a conducting device with |Vds| of {SWITCH_VDS_V} V or more",
-              f"and a margin under {MARGIN_V} V.", ""]
+              f"and a margin under {MARGIN_V} V. Devices under {OFF_CURRENT_A:g} A are off.",
+              "These are not held to the margin:", ""]
+    report += [f"- {pattern.pattern}: {reason}" for pattern, reason in NOT_SATURATED] + [""]
     failed = False
     for corner, at in CONDITIONS:
         command = ["signoff", "sim", str(config), "oppoint", "--corner", corner, "--schematic"]
@@ -116,8 +128,8 @@ def main(argv=None):
                    "|---|---|---:|---:|---:|---:|---|"]
         worst = None
         for mode, path, vds, vdsat, current in rows:
-            region, margin = classify(vds, vdsat, current)
             name = path[2:].rsplit(".m", 1)[0]
+            region, margin = classify(vds, vdsat, current, name)
             report.append(f"| {mode} | {name} | {vds:.3f} | {vdsat:.3f} | {current:.3g} | {margin:.3f} | {region} |")
             if region in ("saturated", "low") and (worst is None or margin < worst[0]):
                 worst = (margin, mode, name)

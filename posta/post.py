@@ -90,7 +90,7 @@ def stability(folder, loops):
 # ------------------------------------------------------------------------------
 
 def tone_spike(folder):
-    edges, samples, (source,), _ = sampled(folder, "tran.txt", 3, 5e-3)
+    edges, samples, (source,), _ = sampled(folder, "tran.txt", 3, 7e-3)
     emit("gain_db", tone_gain(edges, samples, source, TONE_HZ))
     emit("thd_pct", measure.thd_percent(edges, samples, TONE_HZ))
 
@@ -135,16 +135,17 @@ def channel_modes(folder):
 
 
 def field_hot(folder):
+    frequency = float(os.environ.get("SIGNOFF_FIELD_HZ", "10"))
     time, (lna, vcm_lna, out, vcm, source) = measure.read_wrdata(folder / "levels.txt", 5)
     window = time >= time[-1] - 0.2
     t, relative = time[window], (lna - vcm_lna)[window]
-    offset, amplitudes = measure.harmonic_fit(t, relative, 10.0, 1)
+    offset, amplitudes = measure.harmonic_fit(t, relative, frequency, 1)
     emit("lna_shift_mv", 1e3 * offset)
     emit("lna_peak_mv", 1e3 * abs(amplitudes[0]))
     emit("lna_low_mv", 1e3 * relative.min())
     emit("lna_high_mv", 1e3 * relative.max())
-    emit("field_gain_db", tone_gain(t, (out - vcm)[window], source[window], 10.0))
-    emit("field_thd_pct", measure.thd_percent(t, (out - vcm)[window], 10.0, 5))
+    emit("field_gain_db", tone_gain(t, (out - vcm)[window], source[window], frequency))
+    emit("field_thd_pct", measure.thd_percent(t, (out - vcm)[window], frequency, 5))
 
 
 BENCHES = {

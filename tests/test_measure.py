@@ -199,6 +199,14 @@ def test_read_wrdata_complex(tmp_path):
     assert first[1] == 6 + 7j and second[0] == 4 + 5j
 
 
+def test_read_wrdata_repeated_time_keeps_later(tmp_path):
+    path = tmp_path / "a.txt"
+    path.write_text("0 1\n1 2\n1 3\n2 4\n")
+    scale, (first,) = measure.read_wrdata(path, 1)
+    assert list(scale) == [0, 1, 2]
+    assert list(first) == [1, 3, 4]
+
+
 @pytest.mark.parametrize("text", ["", "1 2 3\nfoo bar baz\n", "1 2 3 4 5\n", "2 1\n1 1\n"])
 def test_read_wrdata_garbled(tmp_path, text):
     path = tmp_path / "a.txt"

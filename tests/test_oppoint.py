@@ -24,6 +24,12 @@ def test_classify_switch_and_off():
     assert oppoint.classify(0.5, 0.1, 1e-14)[0] == "off"
 
 
+def test_classify_listed_kind_first():
+    region, _ = oppoint.classify(0.01, 0.05, 1e-6, "xdut.xclk.xna2.xmnb")
+    assert region.startswith("logic")
+    assert oppoint.classify(0.04, 0.05, 1e-6, "xdut.xlna.xota.xm1")[0] == "low"
+
+
 def test_parse_reads_only_complete_lines():
     text = "\n".join([
         "OP spike m.xdut.xa.msky130_fd_pr__nfet_01v8 0.3 0.1 1e-06",

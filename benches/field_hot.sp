@@ -1,8 +1,10 @@
 * field_hot.sp    Field range, 5 mVpp at 10 Hz, LNA output level
 .include benches/parts/fixture.sp
 
-* Clock held, so the long record stays cheap. Both resets for 64 cycles.
-.param field_hz=10 t_reset=3.2m
+* Clock held, so the long record stays cheap. Both resets are released at a
+* zero crossing of the tone (50 ms), so the record shows the rectification
+* of the teraohm nodes alone. A release at a peak is the t_reset=25m case.
+.param field_hz=10 t_reset=50m
 Vdd   vdd        0 {vdd}
 Vsrc  tissue     0 dc 0 SIN(0 2.5m {field_hz})
 XCK   clk        0 bench_clock_high

@@ -1,0 +1,154 @@
+==========================
+Posta Design Review Record
+==========================
+
+1. Scope
+========
+
+The plan of the channel was reviewed before design work by reviewers who had no part in it. They
+worked failing cases through the plan by hand (headroom, range, stability and start-up at the worst
+corner, the reset and range-change sequences, and the CPU time of the longest run) and reported
+eleven findings, R1 to R11. A second reading of the plan and the specification later gave three
+more cases, R12 to R14. This record carries every finding with its failing case, its severity, the
+fix now in the design or the reason for none, and the test or run that covers it, with that run's
+result.
+
+2. Runs
+=======
+
+A row that names a sign-off row or bench was measured by ``signoff run signoff/posta.toml`` on the
+schematic, at every corner unless a corner is named. A row that names a record was run by ``make
+records`` (``posta/records.py``, configurations in ``reports/``) on the schematic and is not part of
+CI. ``make oppoint`` is summarised in ``doc/oppoint.rst``. Failures are recorded as they were
+measured.
+
+3. Findings
+===========
+
+The table gives each finding in the project's words. Severity is the reviewers' rating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 31
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - R1
+     - A reverse-biased junction on a teraohm node, or ngspice's default gmin of 1e-12 S across every
+       junction, carries more than a 1 TΩ pseudo-resistor, so the LNA inputs sit far from vcm_lna and
+       f_low_field moves up.
+     - Serious
+     - Every junction on the LNA inputs and the band stage's summing node sits at zero bias to its body
+       (wells on vcm_lna or vcm). gmin is 1e-15 S in the configuration, with its reason.
+     - Rows dc_lna_inn/inp and dc_bpf_sn in both ranges (≤ 20 mV): worst 0.38 mV, met at every corner.
+       Records r1_*: ac_field and noise_field at ss_hot and ff_hot give the same gain, corners and
+       noise at gmin 1e-15 and 1e-16 S (f_low 0.1041/0.1042 Hz and 0.7757/0.7759 Hz, noise 2.619/2.619
+       and 2.422/2.422 µVrms).
+   * - R2
+     - A plain mirror at gm3/gm1 of 0.1 needs 0.7 V of overdrive, which leaves the LNA pair no Vds at
+       1.62 V and 70 °C.
+     - Serious
+     - Degenerated lvt mirror (196 kΩ res_high_po) at an effective gm3/gm1 of 0.14, plain long-channel
+       tail, vcm_lna from a replica of the pair and tail, second-stage Vdsat ≤ 0.14 V. The sizing
+       script quotes the ratio missed.
+     - make oppoint: smallest LNA margin 0.125 V (tail, ff at 1.62 V, 70 °C), 0.185 V at ss_cold.
+       stab_lna prints the open-loop gain as a0_rst_db (loop gain with the reset on at 0.1 µHz): 98.0
+       dB to 99.6 dB. gain_spike and gain_field at ss_hot: 59.81 dB and 39.71 dB.
+   * - R3
+     - One band-stage pair cannot set both ranges, as a weak-inversion pair slews too slowly at the
+       field corner.
+     - Serious
+     - A separate field pair (stacked lvt devices, gm/ID near 17, 5.5 nA tail) selected by mode, beside
+       the spike pair (80 nA tail).
+     - ac_spike and ac_field rows met at every corner. Records r3_*: 5 mVpp at 100 Hz in the field
+       range, THD 0.71% (ss_cold) and 0.63% (ss_hot), gain 38.0 dB and 37.6 dB near the upper corner.
+   * - R4
+     - A change to the field range stores the live field potential on Cin2, so the output is centred up
+       to 0.25 V off vcm.
+     - Serious
+     - A range change resets the band stage alone, and its reset switches Cin2's input plate to
+       vcm_lna. The spike tail stays on for the pulse.
+     - function_modes (channel_modes at tt, change at a peak): 39.73 dB, met. Records r4_*: peak and
+       zero crossing give 39.73/39.72 dB at tt and 39.44/39.44 dB at ss_cold, THD ≤ 0.17%.
+   * - R5
+     - An NMOS buffer pair with its body at vss does not reach vcm − 0.3 V at ss_cold.
+     - Minor
+     - nfet_01v8_lvt pair (80/1) in an isolated p-well tied to its tail, plain tail.
+     - Record r5_ss_cold (buf_range): tail margin 147 mV at vcm − 0.3 V and 4 mV at vcm − 0.45 V,
+       follower error within 0.6 mV. thd_spike at ss_cold 0.10%.
+   * - R6
+     - Tones that stop at 1 kHz read a 420 Hz highpass as 361 Hz.
+     - Minor
+     - Multitone on a 100 Hz grid to 3 kHz, corner taken from the peak gain.
+     - tests/test_measure.py: a 420 Hz highpass reads above 400 Hz (passes). f_low_spike 288 Hz to 293
+       Hz, met.
+   * - R7
+     - The CI run exceeds its time with the controller in every transient.
+     - Minor
+     - Only steady clocks in the AC runs, one multitone run, channel_modes held near 66 ms.
+     - Whole sign-off run 5.6 min on 8 cores. Longest run channel_modes, 250 s.
+   * - R8
+     - The gain error reaches 0.9 dB to 1.5 dB with a band OTA of 40 dB to 46 dB.
+     - Minor
+     - Band-stage self-cascode pairs and Cf2 trimmed to 0.958 pF to absorb the highpass at 1 kHz.
+     - stab_bpf a0 (loop gain at 0.1 µHz, the open-loop gain): 69.3 dB spike and 59.9 dB field at
+       ss_cold. gain_spike 59.81 dB to 60.41 dB, gain_field 39.71 dB to 40.20 dB.
+   * - R9
+     - A 500 µV spike reaches about 0.5 V at vout, beyond the planned swing, and no row tests it.
+     - Minor
+     - None yet. The band stage and buffer reach ±0.3 V with margin, and the datasheet will state the
+       largest tone at 1% THD.
+     - Records r9_*: 500 µV gives THD 2.1% (tt), 1.0% (ss_cold), 3.3% (ss_hot) and 4.9% (ff_hot). See
+       section 4 for 300 µV and 350 µV.
+   * - R10
+     - A hard LNA reset switch closes a unity loop around an OTA compensated for a feedback factor of
+       0.0075, which rings and releases with its input difference multiplied by 130.
+     - Serious
+     - A weak reset switch at about 1 GΩ, its gate level vrst from a replica of 48 switches in
+       posta_bias.
+     - Row pm_lna_reset (≥ 45°): 81.9° worst, met. Row lna_release (≤ 1 mV): 0.23 mV worst, met.
+       startup 5.2 ms worst, met.
+   * - R11
+     - THD on the continuous vout counts the sampler's kick-back, which lands on harmonics 19 and 21.
+     - Minor
+     - THD is taken from harmonics 2 to 9 of the held samples.
+     - Records r11_*: see section 4.
+   * - R12
+     - The reset switch's p-well tied to the LNA output forward-biases against the summing node at a
+       +0.25 V field swing at 70 °C, shifting the output and clipping the negative peak.
+     - Serious
+     - Already handled in the cells: the reset switches' p-well and every pseudo-resistor well sit on
+       vcm_lna. A shift remains from the asymmetry of the pseudo-resistor's body effect under a 0.25 V
+       swing.
+     - Row field_swing_hot (≤ 1% at ss_hot and ff_hot): 0.43% and 0.52%. Records c1_*: the LNA output
+       mean moves −22 mV (ss_hot) and −82 mV (ff_hot, also at 1.62 V), the negative peak reaches −0.34
+       V, and the output stays linear.
+   * - R13
+     - Pseudo-resistor n-wells tied to inner stack nodes leak to the substrate, which the pfet model
+       leaves out, and pull the gate nodes below vcm_lna.
+     - Serious
+     - Already handled: every LNA pseudo-resistor well sits on vcm_lna or vrefel, and the band stage's
+       on vcm or out. The kit's well diodes are added to the LNA network.
+     - Rows dc_lna_inn/inp as in R1. The n-well diodes (diode_ps2dn estimates) are in posta_lna_fb. The
+       p-well to deep n-well diode is left out (doc/design_notes.rst, 1.5).
+   * - R14
+     - An LNA reset released at a field peak leaves its output off-centre by up to 0.25 V for R·Cf,
+       which is minutes at cold corners, so half of each cycle clips.
+     - Serious
+     - Open. The fix is a hold phase at a resistance near 1 TΩ after the 1 GΩ phase, with valid held
+       low in the field range. It needs the controller, which is not built yet, and stands in
+       signoff/pending.
+     - Records c3_*: release at the positive peak centres the output 242 mV high (THD 0.53%, ss_cold);
+       release at the negative peak clips (THD 4.0% at ss_cold, 3.6% at ff_hot). Listed as
+       lna_reset_field in signoff/pending.
+
+4. Records of section 3
+=======================
+
+The recorded runs of R9 and R11 are from the tone_spike bench from a supply ramp, at the corner
+named, with no mismatch.
+
+(filled from the record run)

@@ -1,0 +1,102 @@
+# Posta
+
+Posta is a two-range neural recording channel on SKY130 1.8 V devices. A probe electrode drives a
+low-noise amplifier (LNA) of 40 dB, a band-setting stage adds 20 dB in the spike range or 0 dB in
+the field range, and a two-stage buffer drives the chip's SAR sampler. The mode pin selects 60 dB
+from about 300 Hz to 5 kHz (spike range) or 40 dB from about 1 Hz to 100 Hz (field range). Supply
+is 1.62 V to 1.98 V over 0 °C to 70 °C. The bias current, the mid-rail reference and the sampling
+clock come from the chip.
+
+## 1. Block diagram
+
+```
+ tissue ─┤200 pF├─ vin ─┬─[ LNA 40 dB ]──[ band stage 20/0 dB ]──[ buffer 0 dB ]── vout ─/ TG ─┬─ 2 pF
+                 vrefel ─┘    ▲     ▲        ▲    ▲     ▲             ▲                    clk
+                            rstg  vcm_lna   mode ph1/ph2 rst_bpf     vcm
+ ibias ─[ posta_bias ]─ tails, vcm_lna, vrst      clk, mode, rst_lna, rst_bpf ─[ posta_clkgen ]
+```
+
+The LNA is a PMOS-pair two-stage Miller OTA in capacitive feedback (Cin 16.3 pF, Cf 0.15 pF) with
+balanced PMOS pseudo-resistors and a weak reset switch of about 1 GΩ. Its pair and mirror are sized
+in closed form from the noise integrals of Kim and Kim (Noise Performance Design of CMOS
+Preamplifier for the Active Semiconductor Neural Probe, Sections II-B and II-C), with the device
+tables that `posta/tables.py` sweeps from the kit. The spike-range highpass is a switched-capacitor
+resistor clocked by the sampling clock, so its corner is fs·Cs/(2π·Cf2) and holds across process
+and temperature. In the field range that resistor is gated off and the pseudo-resistors set
+corners far below 1 Hz.
+
+## 2. Results
+
+The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot,
+ff_hot, ff_cold). Every figure comes from the schematic, simulated with junction areas and
+estimated wire loads, in the run `signoff run signoff/posta.toml` of this revision.
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| Input noise, 300 Hz to 5 kHz | ≤ 7 µVrms (stretch 4) | 3.63 µVrms | ss_hot |
+| Input noise, 1 Hz to 100 Hz | ≤ 9 µVrms | 2.75 µVrms | ss_cold |
+| Gain at 1 kHz, spike range | 58 dB to 62 dB | 59.81 dB to 60.41 dB | ss_hot, ff_cold |
+| Gain at 10 Hz, field range | 38 dB to 42 dB | 39.71 dB to 40.20 dB | ss_hot, ff_cold |
+| Upper corner, spike range | ≥ 5 kHz | 7.51 kHz | ss_hot |
+| Lower corner, spike range | 150 Hz to 400 Hz | 288 Hz to 293 Hz | ff_hot, ss_cold |
+| Lower corner, field range | ≤ 2 Hz | 0.78 Hz | ff_hot |
+| Upper corner, field range | 100 Hz to 300 Hz | 134 Hz to 207 Hz | ss_hot, ff_cold |
+| THD, 250 µV at 1 kHz | ≤ 1% | 0.10% | ss_cold |
+| Supply power, tt | ≤ 24 µW | 14.0 µW | tt |
+| Sampled gain after power-up | 58 dB to 62 dB | 59.81 dB to 60.41 dB | ss_hot, ff_cold |
+| Field gain after a range change | 38 dB to 42 dB | 39.73 dB | tt |
+| Start-up | ≤ 20 ms | 5.2 ms | ss_hot |
+| Phase margin, LNA / with reset on | ≥ 45° | 86.6° / 81.9° | ss_hot / ff_cold |
+| Phase margin, band stage spike / field | ≥ 45° | 90.8° / 89.7° | ff_hot / ff_cold |
+| Phase margin, buffer | ≥ 45° | 68.6° | ff_cold |
+
+The noise, AC and stability rows hold the sampling clock still, so in the spike range they are
+estimates of a clocked circuit (ngspice has no periodic noise analysis). Gain, THD, the spike
+highpass, start-up and the range change are transients with the clock running and are taken from
+the held samples. The mismatch rows, the noise and error model, the controller and the drawn LNA
+core are open and are listed in `signoff/pending`, which CI prints. The project's own rows (DC
+levels of the teraohm nodes, the LNA's margin with its reset on, the LNA input difference after
+release and the field swing at 70 °C) are in `signoff/posta.toml`.
+
+## 3. Use
+
+The main job simulates the whole channel at the typical corner, from a supply ramp through reset
+into a sampled 1 kHz tone:
+
+    make channel
+
+The tests are the unit tests of the project's measurements and sizing scripts, then the sign-off
+of every configuration in `signoff/`:
+
+    make test
+
+`.ci/run` installs what the project uses and runs `make test`. A whole sign-off run takes about
+6 minutes on 8 cores. The longest bench is channel_modes, about 250 s for its one run at tt.
+
+Further make targets:
+
+| Target | What it does |
+|---|---|
+| `make tables` | Device tables of pfet_01v8, nfet_01v8 and nfet_01v8_lvt at the five corners, in build/tables |
+| `make sizing` | Closed-form LNA sizing from the tables, printing sizes and predicted noise |
+| `make oppoint` | Vds − Vdsat of every transistor at ss_cold, ss_hot, ff_hot and ff at 1.62 V, 70 °C |
+| `make records` | The recorded runs of the design review cases, in build/records |
+
+## 4. Tools
+
+The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3 with numpy,
+scipy, matplotlib and pytest, GNU make, and `signoff`, the sign-off command. Only `SIGNOFF PASS`,
+the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failure is on the
+pending list.
+
+## 5. Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | One subcircuit per file: the leaves, the parents posta_lna, posta_bpf, posta_buf and posta_core |
+| benches/ | ngspice testbenches, with shared sources, electrode and sampler in benches/parts |
+| posta/ | Device tables, LNA sizing, bench measurements, operating-point report, recorded runs |
+| signoff/ | The sign-off configuration, the copy of the locked limits and the pending list |
+| reports/ | Configurations of the recorded runs that CI does not make |
+| doc/ | Design review, design failure notes and the operating-point summary |
+| tests/ | Unit tests, with their inputs in tests/cases |
