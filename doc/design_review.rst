@@ -101,8 +101,8 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - Minor
      - None yet. The band stage and buffer reach ±0.3 V with margin, and the datasheet will state the
        largest tone at 1% THD.
-     - Records r9_*: 500 µV gives THD 2.1% (tt), 1.0% (ss_cold), 3.3% (ss_hot) and 4.9% (ff_hot). See
-       section 4 for 300 µV and 350 µV.
+     - Records r9_*: 500 µV gives THD 2.1% (tt), 1.0% (ss_cold), 3.2% (ss_hot) and 5.0% (ff_hot), and
+       350 µV gives 0.46% or less (section 4).
    * - R10
      - A hard LNA reset switch closes a unity loop around an OTA compensated for a feedback factor of
        0.0075, which rings and releases with its input difference multiplied by 130.
@@ -115,7 +115,7 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - THD on the continuous vout counts the sampler's kick-back, which lands on harmonics 19 and 21.
      - Minor
      - THD is taken from harmonics 2 to 9 of the held samples.
-     - Records r11_*: see section 4.
+     - Records r11_*: held-sample THD 0.044% with the sampler and 0.036% without it at tt (section 4).
    * - R12
      - The reset switch's p-well tied to the LNA output forward-biases against the summing node at a
        +0.25 V field swing at 70 °C, shifting the output and clipping the negative peak.
@@ -148,7 +148,71 @@ The table gives each finding in the project's words. Severity is the reviewers' 
 4. Records of section 3
 =======================
 
-The recorded runs of R9 and R11 are from the tone_spike bench from a supply ramp, at the corner
-named, with no mismatch.
+The tone records below come from the tone_spike bench, which starts from a supply ramp, at the
+corner named and with no mismatch, in the run ``make records``. The THD is from harmonics 2 to 9 of
+the held samples, except r11_direct_tt, which reads vout at the sampling edges with no sampler
+connected.
 
-(filled from the record run)
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Tone peak
+     - Gain (dB)
+     - THD (%)
+   * - r9_tt
+     - tt
+     - 500 µV
+     - 59.99
+     - 2.08
+   * - r9_ss_cold
+     - ss_cold
+     - 500 µV
+     - 59.80
+     - 1.04
+   * - r9_ss_hot
+     - ss_hot
+     - 500 µV
+     - 59.58
+     - 3.22
+   * - r9_ff_hot
+     - ff_hot
+     - 500 µV
+     - 59.97
+     - 4.99
+   * - r9_350_ss_hot
+     - ss_hot
+     - 350 µV
+     - 59.80
+     - 0.21
+   * - r9_350_ff_hot
+     - ff_hot
+     - 350 µV
+     - 60.33
+     - 0.46
+   * - r9_300_ss_hot
+     - ss_hot
+     - 300 µV
+     - 59.81
+     - 0.11
+   * - r9_300_ff_hot
+     - ff_hot
+     - 300 µV
+     - 60.35
+     - 0.16
+   * - r11_sampler_tt
+     - tt
+     - 250 µV
+     - 60.12
+     - 0.044
+   * - r11_direct_tt
+     - tt
+     - 250 µV
+     - 59.97
+     - 0.036
+
+The largest tone that passes at 1% THD at every corner lies between 350 µV and 500 µV peak, so a
+500 µV spike does not yet pass (R9 stays open as a figure for the datasheet). With and without the
+sampler the held-sample THD differs by less than 0.01%, so the sampler's kick-back does not reach
+harmonics 2 to 9.

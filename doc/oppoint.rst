@@ -29,7 +29,7 @@ The table lists the smallest margin of a held device in each block, from the sch
 +----------------------+-------------------+-------------------+-------------------+-------------------+
 | ff_hot               | 0.079 V (xm0a)    | 0.126 V (tail)    | 0.325 V (xs3)     | 0.160 V (mirror)  |
 +----------------------+-------------------+-------------------+-------------------+-------------------+
-| ff, 1.62 V, 70 °C    | 0.077 V (xm0a)    | 0.125 V (tail)    | 0.123 V (xs3)     | 0.157 V (mirror)  |
+| ff, 1.62 V, 70 °C    | 0.077 V (xm1a)    | 0.125 V (tail)    | 0.123 V (xs3)     | 0.157 V (mirror)  |
 +----------------------+-------------------+-------------------+-------------------+-------------------+
 
 The smallest margins in posta_bias are those of the wide-swing cascoded sinks, whose lower devices

@@ -81,6 +81,17 @@ def classify(vds, vdsat, current, name=""):
     return ("saturated" if margin >= MARGIN_V else "low"), margin
 
 
+def smallest_margin(rows):
+    """(margin, mode, name) of the held device with the least margin."""
+    worst = None
+    for mode, name, region, margin in rows:
+        if region in ("saturated", "low") and (worst is None or margin < worst[0]):
+            worst = (margin, mode, name)
+    if worst is None:
+        raise ValueError("no device held to the margin")
+    return worst
+
+
 def parse(log_text):
     rows = []
     for line in log_text.splitlines():
@@ -126,14 +137,14 @@ def main(argv=None):
         title = f"{corner}" + (f", {at}" if at else "")
         report += [f"## {title}", "", "| range | device | Vds (V) | Vdsat (V) | Id (A) | margin (V) | region |",
                    "|---|---|---:|---:|---:|---:|---|"]
-        worst = None
+        classified = []
         for mode, path, vds, vdsat, current in rows:
             name = path[2:].rsplit(".m", 1)[0]
             region, margin = classify(vds, vdsat, current, name)
             report.append(f"| {mode} | {name} | {vds:.3f} | {vdsat:.3f} | {current:.3g} | {margin:.3f} | {region} |")
-            if region in ("saturated", "low") and (worst is None or margin < worst[0]):
-                worst = (margin, mode, name)
+            classified.append((mode, name, region, margin))
             failed |= region == "low"
+        worst = smallest_margin(classified)
         report += ["", f"Smallest margin of a conducting device: {worst[0]:.3f} V ({worst[2]}, {worst[1]} range).", ""]
         print(f"{title}: smallest margin {worst[0]:.3f} V at {worst[2]} ({worst[1]})")
 

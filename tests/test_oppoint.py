@@ -62,3 +62,15 @@ def test_walk_unknown_top_fails(tmp_path):
     cell.write_text(".subckt leaf a\n.ends\n")
     with pytest.raises(KeyError):
         netlist.transistors(netlist.read_subcircuits([cell]), "top")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_margin_in_either_order(order):
+    rows = [("spike", "a", "saturated", 0.20), ("field", "b", "saturated", 0.08),
+            ("spike", "c", "switch", -0.3), ("field", "d", "off", -0.5)][::order]
+    assert oppoint.smallest_margin(rows) == (0.08, "field", "b")
+
+
+def test_smallest_margin_needs_a_held_device():
+    with pytest.raises(ValueError):
+        oppoint.smallest_margin([("spike", "c", "switch", 0.0)])

@@ -50,6 +50,14 @@ estimated wire loads, in the run `signoff run signoff/posta.toml` of this revisi
 | Phase margin, band stage spike / field | ≥ 45° | 90.8° / 89.7° | ff_hot / ff_cold |
 | Phase margin, buffer | ≥ 45° | 68.6° | ff_cold |
 
+The curves below come from the tt runs of ac_spike, ac_field and channel_modes in the same sign-off
+run (`python3 -m posta.plots` draws them from its run folders). In the field range the response
+flattens near 28 dB above 1 kHz, where the band stage's capacitive feedthrough into its 10 pF load
+takes over from its gm-C pole. No row covers that region.
+
+![Gain from the tissue source in both ranges](doc/plots/response.png)
+![Held samples through a spike-to-field change](doc/plots/modes.png)
+
 The noise, AC and stability rows hold the sampling clock still, so in the spike range they are
 estimates of a clocked circuit (ngspice has no periodic noise analysis). Gain, THD, the spike
 highpass, start-up and the range change are transients with the clock running and are taken from
