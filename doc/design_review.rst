@@ -89,7 +89,8 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - The CI run exceeds its time with the controller in every transient.
      - Minor
      - Only steady clocks in the AC runs, one multitone run, channel_modes held near 66 ms.
-     - Whole sign-off run 5.6 min on 8 cores. Longest run channel_modes, 250 s.
+     - Whole sign-off run of about 5 min on 8 cores (5.6 min and 4.8 min in two runs). Longest run
+       channel_modes, 250 s.
    * - R8
      - The gain error reaches 0.9 dB to 1.5 dB with a band OTA of 40 dB to 46 dB.
      - Minor

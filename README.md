@@ -29,7 +29,8 @@ corners far below 1 Hz.
 
 The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot,
 ff_hot, ff_cold). Every figure comes from the schematic, simulated with junction areas and
-estimated wire loads, in the run `signoff run signoff/posta.toml` of this revision.
+estimated wire loads, in the run `signoff run signoff/posta.toml` of this revision. The mismatch rows
+use fixed-seed samples at the corners that the limits name.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -49,6 +50,8 @@ estimated wire loads, in the run `signoff run signoff/posta.toml` of this revisi
 | Phase margin, LNA / with reset on | ≥ 45° | 86.6° / 81.9° | ss_hot / ff_cold |
 | Phase margin, band stage spike / field | ≥ 45° | 90.8° / 89.7° | ff_hot / ff_cold |
 | Phase margin, buffer | ≥ 45° | 68.6° | ff_cold |
+| Gain at 1 kHz over mismatch, 10 samples | 58 dB to 62 dB | 60.09 dB to 60.14 dB | tt |
+| THD over mismatch, 10 samples | ≤ 1% | 0.15% | ss_cold |
 
 The curves below come from the tt runs of ac_spike, ac_field and channel_modes in the same sign-off
 run (`python3 -m posta.plots` draws them from its run folders). In the field range the response
@@ -61,8 +64,8 @@ takes over from its gm-C pole. No row covers that region.
 The noise, AC and stability rows hold the sampling clock still, so in the spike range they are
 estimates of a clocked circuit (ngspice has no periodic noise analysis). Gain, THD, the spike
 highpass, start-up and the range change are transients with the clock running and are taken from
-the held samples. The mismatch rows, the noise and error model, the controller and the drawn LNA
-core are open and are listed in `signoff/pending`, which CI prints. The project's own rows (DC
+the held samples. The noise and error model, the controller and the drawn LNA core are not built
+yet and are listed in `signoff/pending`, which CI prints, so the run ends in SIGNOFF OPEN. The project's own rows (DC
 levels of the teraohm nodes, the LNA's margin with its reset on, the LNA input difference after
 release and the field swing at 70 °C) are in `signoff/posta.toml`.
 
@@ -79,7 +82,7 @@ of every configuration in `signoff/`:
     make test
 
 `.ci/run` installs what the project uses and runs `make test`. A whole sign-off run takes about
-6 minutes on 8 cores. The longest bench is channel_modes, about 250 s for its one run at tt.
+5 minutes on 8 cores. The longest bench is channel_modes, about 250 s for its one run at tt.
 
 Further make targets:
 
