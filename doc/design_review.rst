@@ -88,7 +88,8 @@ The table gives each finding in the project's words. Severity is the reviewers' 
    * - R7
      - The CI run exceeds its time with the controller in every transient.
      - Minor
-     - Only steady clocks in the AC runs, one multitone run, channel_modes held near 66 ms.
+     - The benches drive posta_core, so no transient carries the controller yet. The spike highpass
+       takes one multitone run, and channel_modes is held at 66 ms of simulated time.
      - Whole sign-off run of about 5 min on 8 cores (5.6 min and 4.8 min in two runs). Longest run
        channel_modes, 250 s.
    * - R8
