@@ -124,13 +124,16 @@ def main(argv=None):
     report += [f"- {pattern.pattern}: {reason}" for pattern, reason in NOT_SATURATED] + [""]
     failed = False
     for corner, at in CONDITIONS:
-        command = ["signoff", "sim", str(config), "oppoint", "--corner", corner, "--schematic"]
+        runs = folder / (corner + (f"_{at.replace('=', '')}" if at else ""))
+        command = ["signoff", "sim", str(config), "oppoint", "--corner", corner, "--schematic",
+                   "--out", str(runs)]
         if at:
             command += ["--at", at]
         subprocess.run(command, check=True, capture_output=True, text=True)
-        logs = sorted(Path("build/signoff").glob("oppoint.sim.oppoint/spec/oppoint/*/run.log"),
-                      key=lambda p: p.stat().st_mtime)
-        rows = parse(logs[-1].read_text())
+        logs = list(runs.glob("spec/oppoint/*/run.log"))
+        if len(logs) != 1:
+            raise SystemExit(f"{corner} {at or ''}: {len(logs)} run logs in {runs}")
+        rows = parse(logs[0].read_text())
         if len(rows) != 2 * len(devices):
             raise SystemExit(f"{corner} {at or ''}: {len(rows)} of {2 * len(devices)} devices read")
 
