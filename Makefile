@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/posta.toml
 TABLES  := build/tables
 
-.PHONY: all tables sizing channel test unit signoff oppoint records clean
+.PHONY: all tables sizing layout channel test unit signoff oppoint records clean
 
 all: sizing
 
@@ -25,6 +25,13 @@ sizing: tables
 	$(PYTHON) -m posta.sizing --tables $(TABLES)
 
 # ------------------------------------------------------------------------------
+#  Drawn LNA core
+# ------------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/posta_lna.py --out build/layout
+
+# ------------------------------------------------------------------------------
 #  Main job and tests
 # ------------------------------------------------------------------------------
 
@@ -40,7 +47,7 @@ signoff:
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
-test: sizing unit signoff
+test: sizing unit layout signoff
 
 # ------------------------------------------------------------------------------
 #  Reports outside CI

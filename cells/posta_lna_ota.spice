@@ -28,8 +28,24 @@ XM4   x    d    s4   vss  sky130_fd_pr__nfet_01v8_lvt W=150 L=2 ad=43.5 as=43.5 
 * The 0.29 V drop holds the mirror's Gm near 0.14 gm1. It also puts the diode
 * at the second-stage gate, so both pair drains match and the offset that the
 * feedback network multiplies at DC stays small.
-XR3   s3   vss  vss  sky130_fd_pr__res_high_po W=0.35 L=195
-XR4   s4   vss  vss  sky130_fd_pr__res_high_po W=0.35 L=195
+* Each is eight 0.5 um segments in series, 190 kOhm as 0.35/195 was. Magic
+* extracts the 0.35 um width as a behavioural model with no thermal noise.
+XR3A s3   r3a  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR3B r3a  r3b  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR3C r3b  r3c  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR3D r3c  r3d  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR3E r3d  r3e  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR3F r3e  r3f  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR3G r3f  r3g  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR3H r3g  vss  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR4A s4   r4a  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR4B r4a  r4b  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR4C r4b  r4c  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR4D r4c  r4d  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR4E r4d  r4e  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR4F r4e  r4f  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR4G r4f  r4g  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
+XR4H r4g  vss  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
 
 * ------------------------------------------------------------------------------
 *  Second stage and compensation

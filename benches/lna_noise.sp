@@ -1,0 +1,49 @@
+* lna_noise.sp    LNA input noise alone, 300 Hz to 5 kHz
+.include benches/parts/bench_parts.sp
+.include cells/posta_lna.spice
+.include cells/posta_bias.spice
+.include cells/posta_clkgen.spice
+.include cells/posta_bpf.spice
+.include cells/posta_bpf_ota.spice
+.include cells/posta_bpf_fb.spice
+
+* ------------------------------------------------------------------------------
+*  Supplies, bias and drives
+* ------------------------------------------------------------------------------
+
+Vdd  vdd  0 {vdd}
+XIB  ibias vdd bench_bias
+XVCM vcm vdd 0 bench_vcm
+XCK  clk 0 bench_clock_high
+
+* spike range, both resets open
+Vmode mode_drive 0 {vdd}
+Vrstl rstl_drive 0 0
+Vrstb rstb_drive 0 0
+Rmode mode_drive mode    1k
+Rrstl rstl_drive rst_lna 1k
+Rrstb rstb_drive rst_bpf 1k
+
+XBIAS ibias ib_lna ib_buf tail_s tail_f vcm_lna vrst vdd 0 posta_bias
+XCLK  clk mode rst_lna rst_bpf vrst ph1 ph1b ph2 ph2b m mb rb rbb es esb rstg vdd 0
++     posta_clkgen
+
+* ------------------------------------------------------------------------------
+*  LNA behind the electrode, band stage as its load
+* ------------------------------------------------------------------------------
+
+Vsrc  tissue 0 dc 0 ac 1
+XEL   tissue vin bench_electrode
+XLNA  vin 0 lna_out vcm_lna ib_lna rstg vdd 0 posta_lna
+XBPF  lna_out vcm_lna bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb
++     vdd 0 posta_bpf
+Cw_lna_out lna_out 0 20f
+
+.control
+set num_threads=1
+noise v(lna_out) Vsrc dec 20 300 5k
+setplot noise2
+let vn = inoise_total*1e6
+echo "vn_uvrms = $&vn"
+.endc
+.end

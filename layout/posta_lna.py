@@ -1,0 +1,483 @@
+# ==============================================================================
+#  posta_lna.py    Drawn LNA core, OTA and feedback network
+# ==============================================================================
+
+import argparse
+import math
+import os
+
+import gdstk
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44),
+    "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
+    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44),
+    "m5": (72, 20), "capm": (89, 44), "rpm": (86, 20), "polyres": (66, 13),
+}
+LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5),
+          "m4": (71, 5), "m5": (72, 5)}
+
+# cut size, cut space, enclosure below, enclosure above
+CUTS = {
+    "via1": ("m1", "m2", 0.15, 0.17, 0.085, 0.085),
+    "via2": ("m2", "m3", 0.20, 0.20, 0.085, 0.065),
+    "via3": ("m3", "m4", 0.20, 0.20, 0.09, 0.065),
+    "via4": ("m4", "m5", 0.80, 0.80, 0.19, 0.31),
+}
+METAL_ORDER = ["m1", "m2", "m3", "m4", "m5"]
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# ------------------------------------------------------------------------------
+#  Drawing primitives
+# ------------------------------------------------------------------------------
+
+class Canvas:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.pins = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            number, datatype = LAYERS[layer]
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number,
+                                          datatype=datatype))
+
+    def cuts(self, layer, size, space, x0, y0, x1, y1):
+        """Centred array of square cuts inside the box."""
+        pitch = size + space
+        nx = max(int((x1 - x0 - size) / pitch + 1e-9) + 1, 1)
+        ny = max(int((y1 - y0 - size) / pitch + 1e-9) + 1, 1)
+        cx0 = (x0 + x1 - (nx - 1) * pitch - size) / 2
+        cy0 = (y0 + y1 - (ny - 1) * pitch - size) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x = cx0 + i * pitch
+                y = cy0 + j * pitch
+                self.rect(layer, x, y, x + size, y + size)
+
+    def via(self, cut, x0, y0, x1, y1):
+        """Cut array with both metals over the box."""
+        lower, upper, size, space, enc_low, enc_up = CUTS[cut]
+        self.rect(lower, x0, y0, x1, y1)
+        self.rect(upper, x0, y0, x1, y1)
+        enc = max(enc_low, enc_up)
+        self.cuts(cut, size, space, x0 + enc, y0 + enc, x1 - enc, y1 - enc)
+
+    def stack(self, lower, upper, x0, y0, x1, y1):
+        i0, i1 = METAL_ORDER.index(lower), METAL_ORDER.index(upper)
+        for i in range(i0, i1):
+            self.via("via%d" % (i + 1), x0, y0, x1, y1)
+
+    def label(self, layer, net, x, y):
+        number, texttype = LABELS[layer]
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number,
+                                  texttype=texttype))
+        self.pins[net] = (layer, x, y)
+
+    def licon_column(self, x0, y0, x1, y1):
+        self.cuts("licon", 0.17, 0.17, x0, y0, x1, y1)
+
+    def contact_strip(self, x0, y0, x1, y1, metal=True):
+        """Licon column on diffusion or tap, li over it, mcon and met1."""
+        self.licon_column(x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+        self.rect("li", x0 + 0.06, y0 - 0.02, x1 - 0.06, y1 + 0.02)
+        if metal:
+            self.cuts("mcon", 0.17, 0.19, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+            self.rect("m1", x0 - 0.005, y0, x1 + 0.005, y1)
+
+
+# ------------------------------------------------------------------------------
+#  Devices
+# ------------------------------------------------------------------------------
+
+STRIP = 0.29
+ISLAND_GAP = 0.5
+TAP_GAP = 0.45
+BUS_W = 0.4
+BUS_PITCH = 0.9
+BELOW = 1.6
+ABOVE = 2.1
+
+
+def mos_island(cv, x0, y0, kind, w, l, gates, strips):
+    """Fingers sharing one diffusion, a gate contact above each finger."""
+    pitch = l + STRIP
+    n = len(gates)
+    width = n * pitch + STRIP
+    cv.rect("diff", x0, y0, x0 + width, y0 + w)
+    strip_pins = []
+    for j, net in enumerate(strips):
+        sx = x0 + j * pitch
+        cv.contact_strip(sx, y0, sx + STRIP, y0 + w)
+        strip_pins.append((net, sx + STRIP / 2))
+    gate_pins = []
+    top = y0 + w
+    for i, net in enumerate(gates):
+        gx = x0 + STRIP + i * pitch
+        cv.rect("poly", gx, y0 - 0.13, gx + l, top + 0.485)
+        cv.cuts("licon", 0.17, 0.17, gx + 0.08, top + 0.235, gx + l - 0.08, top + 0.405)
+        cv.rect("li", gx, top + 0.235, gx + l, top + 0.405)
+        cv.cuts("mcon", 0.17, 0.19, gx + 0.08, top + 0.235, gx + l - 0.08, top + 0.405)
+        cv.rect("m1", gx, top + 0.205, gx + l, top + 0.435)
+        gate_pins.append((net, gx + l / 2))
+    cv.rect("npc", x0 + STRIP, top + 0.135, x0 + width - STRIP, top + 0.505)
+    return width, strip_pins, gate_pins
+
+
+def tap_ring(cv, x0, y0, x1, y1, kind, net_strip=True):
+    """Body tap around a row: met1 columns at both ends, li strips below and above."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    for ax0, ay0, ax1, ay1 in ((x0, y0, x0 + STRIP, y1), (x1 - STRIP, y0, x1, y1),
+                               (x0, y0, x1, y0 + STRIP), (x0, y1 - STRIP, x1, y1)):
+        cv.rect("tap", ax0, ay0, ax1, ay1)
+        cv.rect(implant, ax0 - 0.125, ay0 - 0.125, ax1 + 0.125, ay1 + 0.125)
+    for ay0 in (y0, y1 - STRIP):
+        cv.licon_column(x0 + STRIP + 0.12, ay0 + 0.06, x1 - STRIP - 0.12, ay0 + STRIP - 0.06)
+        cv.rect("li", x0 + 0.06, ay0 + 0.06, x1 - 0.06, ay0 + STRIP - 0.06)
+    for ax0 in (x0, x1 - STRIP):
+        cv.licon_column(ax0 + 0.06, y0 + 0.12, ax0 + STRIP - 0.06, y1 - 0.12)
+        cv.rect("li", ax0 + 0.06, y0 + 0.04, ax0 + STRIP - 0.06, y1 - 0.04)
+        cv.cuts("mcon", 0.17, 0.19, ax0 + 0.06, y0 + STRIP + 0.1, ax0 + STRIP - 0.06,
+                y1 - STRIP - 0.1)
+        cv.rect("m1", ax0 - 0.005, y0 + STRIP + 0.04, ax0 + STRIP + 0.005, y1 - STRIP - 0.04)
+
+
+class Row:
+    """Islands of fingers in one row inside a body-tap ring, with buses.
+
+    Strips are routed down to met2 buses below the row and gates up to met2
+    buses above it, each by a met1 drop and one via1.
+    """
+
+    def __init__(self, cv, x0, y0, kind, w, l, islands, body, well=None,
+                 below=None, above=None):
+        self.cv = cv
+        self.kind = kind
+        self.strips, self.gates = [], []
+        x = x0 + STRIP + TAP_GAP
+        for gates, strips in islands:
+            width, strip_pins, gate_pins = mos_island(cv, x, y0, kind, w, l, gates, strips)
+            self.strips += strip_pins
+            self.gates += gate_pins
+            x += width + ISLAND_GAP
+        x_end = x - ISLAND_GAP
+        implant = "psdm" if kind.startswith("p") else "nsdm"
+        cv.rect(implant, x0 + STRIP + TAP_GAP - 0.125, y0 - 0.125, x_end + 0.125, y0 + w + 0.125)
+        if kind.endswith("lvt"):
+            cv.rect("lvtn", x0 + STRIP + TAP_GAP - 0.18, y0 - 0.18, x_end + 0.18,
+                    y0 + w + 0.18)
+        self.x0, self.x1 = x0, x_end + TAP_GAP + STRIP
+        self.y0, self.y1 = y0, y0 + w
+        ring = (x0, y0 - 0.45 - STRIP, self.x1, self.y1 + 0.8 + STRIP)
+        tap_ring(cv, *ring, "n" if kind.startswith("p") else "p")
+        self.strips.insert(0, (body, x0 + STRIP / 2))
+        self.strips.append((body, self.x1 - STRIP / 2))
+        if well:
+            cv.rect("nwell", ring[0] - 0.3, ring[1] - 0.3, ring[2] + 0.3, ring[3] + 0.3)
+        below = below or unique(net for net, _ in self.strips)
+        above = above or unique(net for net, _ in self.gates)
+        self.buses = {}
+        for k, net in enumerate(below):
+            self.buses[net] = y0 - BELOW - k * BUS_PITCH
+        for k, net in enumerate(above):
+            self.buses.setdefault(net, self.y1 + ABOVE + k * BUS_PITCH)
+            self.buses[net + "@top"] = self.y1 + ABOVE + k * BUS_PITCH
+        for net, x in self.strips:
+            drop(cv, x, y0 + 0.1, self.buses[net])
+        for net, x in self.gates:
+            key = net + "@top" if net + "@top" in self.buses else net
+            drop(cv, x, self.y1 + 0.3, self.buses[key])
+        self.bottom = y0 - BELOW - (len(below) - 0.5) * BUS_PITCH
+        self.top = self.y1 + ABOVE + (len(above) - 0.5) * BUS_PITCH
+
+    def bus_list(self):
+        return [(key.split("@")[0], y) for key, y in self.buses.items()]
+
+
+def unique(items):
+    seen = []
+    for item in items:
+        if item not in seen:
+            seen.append(item)
+    return seen
+
+
+def drop(cv, x, y_from, y_bus):
+    """Met1 from a device contact to a met2 bus, with one via1 on the bus."""
+    y_end = y_bus - 0.2 if y_bus < y_from else y_bus + 0.2
+    cv.rect("m1", x - 0.15, y_from, x + 0.15, y_end)
+    cv.rect("via1", x - 0.075, y_bus - 0.075, x + 0.075, y_bus + 0.075)
+
+
+def finger_pattern(units, dummy, source, drains):
+    """Gates and strips of two-finger units sharing one source, dummies at both ends."""
+    gates, strips = [dummy], [source, source]
+    for unit in units:
+        gates += [unit, unit]
+        strips += [drains[unit], source]
+    gates.append(dummy)
+    strips.append(source)
+    return gates, strips
+
+
+def centroid_units(count, first="A", second="B"):
+    """ABBA sequence of 2*count units, common-centroid about its middle."""
+    seq = []
+    for k in range(count):
+        seq += [first, second] if k % 2 == 0 else [second, first]
+    return seq
+
+
+def resistor_block(cv, x0, y0, width, body, pairs, dummy):
+    """Interdigitated poly resistors, each a chain of segments in series.
+
+    pairs maps a pattern letter to (net_a, net_b, segment count); each chain
+    starts at net_a and ends at net_b, both at the bottom. The segments at
+    both ends are dummies with their heads shorted to net dummy.
+    Returns the terminal drops as (net, x) and the lowest y used.
+    """
+    seq = ["D"] + centroid_units(pairs["A"][2]) + ["D"]
+    pitch = width + 0.52
+    head = 2.08
+    xs = [x0 + 0.6 + k * pitch for k in range(len(seq))]
+    yb0, yb1 = y0 + head + 0.3, y0 + head + 0.3 + body
+    for cx in xs:
+        cv.rect("poly", cx - width / 2, yb0 - head, cx + width / 2, yb1 + head)
+        cv.rect("polyres", cx - width / 2, yb0, cx + width / 2, yb1)
+        for ya, yb in ((yb1, yb1 + 2.0), (yb0 - 2.0, yb0)):
+            cv.rect("licon", cx - 0.095, ya, cx + 0.095, yb)
+            cv.rect("li", cx - width / 2, ya - 0.08, cx + width / 2, yb + 0.08)
+            cv.cuts("mcon", 0.17, 0.19, cx - 0.085, ya + 0.06, cx + 0.085, yb - 0.06)
+            cv.rect("m1", cx - 0.15, ya, cx + 0.15, yb)
+    px0, px1 = xs[0] - width / 2, xs[-1] + width / 2
+    cv.rect("npc", px0 - 0.095, yb0 - head - 0.095, px1 + 0.095, yb1 + head + 0.095)
+    cv.rect("rpm", px0 - 0.2, yb0 - head - 0.2, px1 + 0.2, yb1 + head + 0.2)
+    cv.rect("psdm", px0 - 0.2, yb0 - head - 0.2, px1 + 0.2, yb1 + head + 0.2)
+
+    # dummy heads shorted over their own body
+    for k in (0, len(seq) - 1):
+        cv.rect("m1", xs[k] - 0.15, yb0 - 1.0, xs[k] + 0.15, yb1 + 1.0)
+
+    # chain jumpers on met2 tracks above and below
+    top_pad, bottom_pad = yb1 + 1.0, yb0 - 1.0
+    jumpers = {"top": [], "bottom": []}
+    terminals = [(dummy, xs[0]), (dummy, xs[-1])]
+    for letter in ("A", "B"):
+        net_a, net_b, count = pairs[letter]
+        chain = [xs[k] for k, s in enumerate(seq) if s == letter]
+        terminals += [(net_a, chain[0]), (net_b, chain[-1])]
+        for i in range(len(chain) - 1):
+            side = "top" if i % 2 == 0 else "bottom"
+            jumpers[side].append((chain[i], chain[i + 1]))
+    lowest = bottom_pad
+    for side, pad_y, step in (("top", top_pad, 1), ("bottom", bottom_pad, -1)):
+        tracks = []
+        for a, b in sorted(jumpers[side]):
+            t = next((i for i, end in enumerate(tracks) if end < a - 0.5), None)
+            if t is None:
+                tracks.append(b)
+                t = len(tracks) - 1
+            else:
+                tracks[t] = b
+            y = pad_y + step * (2.2 + t * BUS_PITCH)
+            cv.rect("m2", a - 0.2, y - 0.2, b + 0.2, y + 0.2)
+            drop(cv, a, pad_y, y)
+            drop(cv, b, pad_y, y)
+            lowest = min(lowest, y)
+    highest = top_pad + 2.2 + BUS_PITCH * 3
+    return terminals, bottom_pad, lowest - 0.6, highest
+
+
+def mim(cv, x0, y0, size, top_net_side="left"):
+    """One MIM capacitor: met3 bottom plate, capm, via3 array and met4 top plate."""
+    cv.rect("capm", x0, y0, x0 + size, y0 + size)
+    cv.rect("m3", x0 - 0.2, y0 - 0.2, x0 + size + 0.2, y0 + size + 0.2)
+    cv.rect("m4", x0 + 0.195, y0 + 0.195, x0 + size - 0.195, y0 + size - 0.195)
+    cv.cuts("via3", 0.2, 0.2, x0 + 0.35, y0 + 0.35, x0 + size - 0.35, y0 + size - 0.35)
+
+
+# ------------------------------------------------------------------------------
+#  Routing
+# ------------------------------------------------------------------------------
+
+TRUNK_PITCH = 1.4
+
+
+def route(cv, buses, x_left):
+    """Met2 buses joined by met3 trunks to the left of the blocks.
+
+    buses is a list of (net, y, x_start, x_end). A net with one bus gets no
+    trunk. Returns the trunk x of each net.
+    """
+    nets = unique(net for net, _, _, _ in buses)
+    trunks = {}
+    for net in nets:
+        ys = [y for n, y, _, _ in buses if n == net]
+        if len(ys) > 1:
+            x = x_left - 1.0 - len(trunks) * TRUNK_PITCH
+            trunks[net] = x
+            cv.rect("m3", x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
+    for net, y, x_start, x_end in buses:
+        if net in trunks:
+            x_start = trunks[net] - 0.3
+            cv.rect("via2", trunks[net] - 0.1, y - 0.1, trunks[net] + 0.1, y + 0.1)
+        cv.rect("m2", x_start, y - BUS_W / 2, x_end, y + BUS_W / 2)
+    return trunks
+
+
+def row_buses(row):
+    return [(net, y, row.x0, row.x1) for net, y in row.bus_list()]
+
+
+def below_extent(count):
+    return BELOW + (count - 0.5) * BUS_PITCH
+
+
+# ------------------------------------------------------------------------------
+#  posta_lna_ota
+# ------------------------------------------------------------------------------
+
+OTA = {
+    "bias":   {"kind": "p", "w": 2.5, "l": 4},
+    "pair":   {"kind": "p", "w": 21, "l": 1, "units": 10, "rows": 2},
+    "mirror": {"kind": "nlvt", "w": 7.5, "l": 2, "units": 10},
+    "second": {"kind": "n", "w": 2, "l": 8},
+    "degeneration": {"width": 0.5, "body": 35.45, "segments": 8},
+    "cc": 31.5,
+}
+GAP = 1.5
+
+
+class Stack:
+    """Blocks placed upwards from y = 0, their buses collected for routing."""
+
+    def __init__(self, cv):
+        self.cv = cv
+        self.top = 0.0
+        self.buses = []
+
+    def row(self, kind, w, l, islands, body, below, above, well=None):
+        y0 = self.top + GAP + below_extent(len(below))
+        row = Row(self.cv, 0.0, y0, kind, w, l, islands, body, well, below, above)
+        self.buses += row_buses(row)
+        self.top = row.top
+        return row
+
+
+def draw_ota(params):
+    cv = Canvas("posta_lna_ota")
+    stack = Stack(cv)
+
+    # compensation capacitor, bottom plate on out
+    size = params["cc"]
+    cx0, cy0 = 3.5, 1.6
+    mim(cv, cx0, cy0, size)
+    cv.rect("m3", cx0 - 0.2, cy0 - 1.6, cx0 + 6.0, cy0)
+    cv.via("via2", cx0 - 0.2, cy0 - 1.4, cx0 + 6.0, cy0 - 0.6)
+    stack.buses.append(("out", cy0 - 1.0, 0.0, cx0 + 6.0))
+    ym = cy0 + size / 2
+    cv.rect("m4", cx0 - 3.2, ym - 1.0, cx0 + 1.0, ym + 1.0)
+    cv.via("via3", cx0 - 3.2, ym - 1.0, cx0 - 1.6, ym + 1.0)
+    cv.via("via2", cx0 - 3.2, ym - 0.6, cx0 - 1.6, ym + 0.6)
+    stack.buses.append(("x", ym, 0.0, cx0 - 1.6))
+    stack.top = cy0 + size + 0.2
+
+    # degeneration resistors
+    res = params["degeneration"]
+    pairs = {"A": ("s3", "vss", res["segments"]), "B": ("s4", "vss", res["segments"])}
+    y0 = stack.top + 8.0
+    terminals, pad_y, lowest, highest = resistor_block(cv, 0.0, y0, res["width"], res["body"],
+                                                       pairs, "vss")
+    for k, net in enumerate(["s3", "s4", "vss"]):
+        y = lowest - 0.2 - k * BUS_PITCH
+        for tnet, x in terminals:
+            if tnet == net:
+                drop(cv, x, pad_y, y)
+        xs = [x for tnet, x in terminals if tnet == net]
+        stack.buses.append((net, y, 0.0, max(xs) + 0.3))
+    stack.top = highest
+
+    # second stage, dummies at both ends
+    sec = params["second"]
+    stack.row(sec["kind"], sec["w"], sec["l"],
+              [(["vss", "x", "x", "vss"], ["vss", "vss", "out", "vss", "vss"])],
+              "vss", ["vss", "out"], ["x", "vss"])
+
+    # degenerated mirror, M3 diode (A) and M4 (B) in common-centroid islands
+    mir = params["mirror"]
+    seq = centroid_units(mir["units"])
+    islands = []
+    for unit in seq:
+        if islands and islands[-1][0] == unit:
+            islands[-1][1] += 1
+        else:
+            islands.append([unit, 1])
+    specs = []
+    for k, (unit, count) in enumerate(islands):
+        source, drain = ("s3", "d") if unit == "A" else ("s4", "x")
+        gates, strips = ["d"] * (2 * count), [source]
+        for _ in range(count):
+            strips += [drain, source]
+        if k == 0:
+            gates, strips = [source] + gates, [source] + strips
+        if k == len(islands) - 1:
+            gates, strips = gates + [source], strips + [source]
+        specs.append((gates, strips))
+    stack.row(mir["kind"], mir["w"], mir["l"], specs, "vss",
+              ["vss", "s3", "s4", "d", "x"], ["d", "s3"])
+
+    # input pair, M1 (A, drain x) and M2 (B, drain d), rows mirrored
+    pair = params["pair"]
+    for r in range(pair["rows"]):
+        units = centroid_units(pair["units"], *(("A", "B") if r % 2 == 0 else ("B", "A")))
+        gates, strips = finger_pattern(units, "tail", "tail", {"A": "x", "B": "d"})
+        gates = [{"A": "inp", "B": "inn"}.get(g, g) for g in gates]
+        stack.row(pair["kind"], pair["w"], pair["l"], [(gates, strips)], "tail",
+                  ["tail", "x", "d"], ["inp", "inn", "tail"], well=True)
+
+    # bias mirror: MT (T) six units, M6 (S) two, MB (B) one
+    bias = params["bias"]
+    units = ["T", "T", "T", "S", "B", "S", "T", "T", "T"]
+    gates, strips = finger_pattern(units, "vdd", "vdd", {"T": "tail", "S": "out", "B": "ib"})
+    gates = [{"T": "ib", "S": "ib", "B": "ib"}.get(g, g) for g in gates]
+    stack.row(bias["kind"], bias["w"], bias["l"], [(gates, strips)], "vdd",
+              ["vdd", "ib", "tail", "out"], ["ib", "vdd"], well=True)
+
+    trunks = route(cv, stack.buses, -0.5)
+    for net in ["inp", "inn", "out", "ib", "vdd", "vss"]:
+        x = trunks[net]
+        ys = [y for n, y, _, _ in stack.buses if n == net]
+        cv.label("m3", net, x, (min(ys) + max(ys)) / 2)
+    return cv
+
+
+# ------------------------------------------------------------------------------
+#  Main
+# ------------------------------------------------------------------------------
+
+def write(cv, path):
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cv.cell)
+    lib.write_gds(path)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/layout")
+    args = parser.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+    write(draw_ota(OTA), os.path.join(args.out, "posta_lna_ota.gds"))
+
+
+if __name__ == "__main__":
+    main()
