@@ -59,15 +59,4 @@ XM6   out  ib   vdd  vdd  sky130_fd_pr__pfet_01v8 W=10  L=4   ad=2.9   as=2.9   
 * Closed-loop pole near 20 kHz at beta 0.0080
 XCC   x    out  sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
-* ------------------------------------------------------------------------------
-*  Wire and bottom-plate loads
-* ------------------------------------------------------------------------------
-
-Cw_tail  tail vss 40f
-Cw_x     x    vss 10f
-Cw_d     d    vss 10f
-Cw_out   out  vss 250f
-Cw_inp   inp  vss 20f
-Cw_inn   inn  vss 20f
-
 .ends posta_lna_ota

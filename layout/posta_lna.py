@@ -462,6 +462,211 @@ def draw_ota(params):
 
 
 # ------------------------------------------------------------------------------
+#  posta_lna_fb
+# ------------------------------------------------------------------------------
+
+FB = {
+    "unit": 8.5,
+    "pitch": 11.0,
+    "columns": 10,
+    "rows": 11,
+    "pseudo": {"kind": "p", "w": 0.42, "l": 0.4},
+    "reset": {"kind": "n", "w": 0.42, "l": 8},
+}
+
+
+def array_slots(columns, rows):
+    """Column types interleaved NPPN about the centre, Cf and spare units in the middle row."""
+    types = ["N" if a % 4 in (0, 3) else "P" for a in range(2 * columns)]
+    middle = rows // 2
+    centre = columns - 2
+    special = {centre: "cf", centre + 1: "spare", centre + 2: "cf", centre + 3: "spare"}
+    slots = {}
+    for a, kind in enumerate(types):
+        for r in range(rows):
+            slots[a, r] = special.get(a, "cin") if r == middle else "cin"
+    return types, slots
+
+
+def cap_array(cv, ax, ay, params, buses):
+    unit, pitch = params["unit"], params["pitch"]
+    columns, rows = params["columns"], params["rows"]
+    types, slots = array_slots(columns, rows)
+    middle = rows // 2
+    ncol, nrow = 2 * columns + 2, rows + 2
+
+    def cx(j):
+        return ax + j * pitch
+
+    def cy(i):
+        return ay + i * pitch
+
+    # every unit, dummies included
+    for j in range(ncol):
+        for i in range(nrow):
+            x, y = cx(j), cy(i)
+            cv.rect("capm", x, y, x + unit, y + unit)
+            cv.cuts("via3", 0.2, 0.2, x + 0.35, y + 0.35, x + unit - 0.35, y + unit - 0.35)
+
+    # dummy ring, both plates on vss
+    x_end, y_end = cx(ncol - 1) + unit, cy(nrow - 1) + unit
+    for x0, y0, x1, y1 in ((cx(0), cy(0), x_end, cy(0) + unit),
+                           (cx(0), cy(nrow - 1), x_end, y_end),
+                           (cx(0), cy(0), cx(0) + unit, y_end),
+                           (cx(ncol - 1), cy(0), x_end, y_end)):
+        cv.rect("m3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+        cv.rect("m4", x0 + 0.195, y0 + 0.195, x1 - 0.195, y1 - 0.195)
+    cv.cuts("via3", 0.2, 0.2, cx(0) + 1.0, cy(0) + unit + 0.5, cx(0) + unit - 1.0,
+            cy(1) - 0.5)
+    yb, yt = cy(0) - 0.2, y_end + 0.2
+    cv.rect("m3", cx(0) - 0.2, yb - 6.3, cx(0) + 1.5, yb)
+    cv.via("via2", cx(0) - 0.2, yb - 6.3, cx(0) + 1.5, yb - 5.7)
+    buses.append(("vss", yb - 6.0, 0.0, cx(0) + 1.5))
+
+    # active columns: top plates on met4, bottom plates on met3, exits on met2 and met5
+    g_low = cy(0) + unit
+    g_high = cy(nrow - 1)
+    first = {"N": None, "P": None}
+    for a, kind in enumerate(types):
+        j = a + 1
+        x = cx(j)
+        first[kind] = x if first[kind] is None else first[kind]
+        yr = [cy(r + 1) for r in range(rows)]
+        split = slots[a, middle] != "cin"
+        down = kind == "N"
+        if down:
+            cv.rect("m4", x + 0.195, g_low + 0.6, x + unit - 0.195, yr[-1] + unit - 0.195)
+            cv.via("via4", x + 3.0, g_low + 0.6, x + 4.6, g_low + 2.2)
+            cv.rect("m5", x + 3.0, yb - 4.8, x + 4.6, g_low + 2.2)
+        else:
+            cv.rect("m4", x + 0.195, yr[0] + 0.195, x + unit - 0.195, g_high - 0.6)
+            cv.via("via4", x + 3.0, g_high - 2.2, x + 4.6, g_high - 0.6)
+            cv.rect("m5", x + 3.0, g_high - 2.2, x + 4.6, yt + 4.8)
+
+        # bottom-plate strips, cut around the middle unit where it is not Cin
+        lo, hi = g_low + 1.5, g_high - 1.5
+        if not split:
+            cv.rect("m3", x - 0.2, lo if down else yr[0] - 0.2, x + unit + 0.2,
+                    yr[-1] + unit + 0.2 if down else hi)
+        else:
+            if down:
+                cv.rect("m3", x - 0.2, lo, x + unit + 0.2, yr[middle - 1] + unit + 0.2)
+                cv.rect("m3", x - 0.2, yr[middle + 1] - 1.0, x + unit + 0.2, yr[-1] + unit + 0.2)
+                cv.via("via2", x + 0.5, yr[middle + 1] - 0.95, x + 2.0, yr[middle + 1] - 0.65)
+            else:
+                cv.rect("m3", x - 0.2, yr[0] - 0.2, x + unit + 0.2, yr[middle - 1] + unit + 1.0)
+                cv.rect("m3", x - 0.2, yr[middle + 1] - 0.2, x + unit + 0.2, hi)
+                cv.via("via2", x + 0.5, yr[middle - 1] + unit + 0.65, x + 2.0,
+                       yr[middle - 1] + unit + 0.95)
+            ym = yr[middle]
+            if down:
+                cv.rect("m3", x - 0.2, ym - 1.0, x + unit + 0.2, ym + unit + 0.2)
+                cut_box = (x + 5.0, ym - 0.95, x + 6.5, ym - 0.65)
+            else:
+                cv.rect("m3", x - 0.2, ym - 0.2, x + unit + 0.2, ym + unit + 1.0)
+                cut_box = (x + 5.0, ym + unit + 0.65, x + 6.5, ym + unit + 0.95)
+            if slots[a, middle] == "cf":
+                cv.via("via2", *cut_box)
+                net = "out" if down else "vcm_lna"
+                y_feed = yb - 7.5 if down else yt + 6.0
+                cv.rect("m2", x + 5.0, min(cut_box[1], y_feed - 0.2), x + 6.5,
+                        max(cut_box[3], y_feed + 0.2))
+                buses.append((net, y_feed, 0.0, x + 6.5))
+            else:
+                cv.via("via3", *cut_box)
+
+        # exit of the Cin strip on met2 to the met3 bus
+        if down:
+            cv.via("via2", x + 0.5, lo + 0.05, x + 2.0, lo + 0.35)
+            top = yr[middle + 1] - 0.65 if split else lo + 0.35
+            cv.rect("m2", x + 0.5, yb - 2.3, x + 2.0, top)
+            cv.via("via2", x + 0.5, yb - 2.3, x + 2.0, yb - 1.7)
+        else:
+            cv.via("via2", x + 0.5, hi - 0.35, x + 2.0, hi - 0.05)
+            bottom = yr[middle - 1] + unit + 0.65 if split else hi - 0.35
+            cv.rect("m2", x + 0.5, bottom, x + 2.0, yt + 2.3)
+            cv.via("via2", x + 0.5, yt + 1.7, x + 2.0, yt + 2.3)
+
+    # buses along both sides, each with a met2 feeder to the left
+    last = {k: max(cx(a + 1) for a, t in enumerate(types) if t == k) for k in "NP"}
+    cv.rect("m3", first["N"] - 0.2, yb - 2.3, last["N"] + unit, yb - 1.7)
+    cv.rect("m3", first["P"] - 0.2, yt + 1.7, last["P"] + unit, yt + 2.3)
+    buses.append(("vin", yb - 2.0, 0.0, first["N"] + 2.0))
+    buses.append(("vrefel", yt + 2.0, 0.0, first["P"] + 2.0))
+    cv.rect("m5", first["N"], yb - 4.8, last["N"] + 4.6, yb - 3.2)
+    cv.rect("m5", first["P"], yt + 3.2, last["P"] + 4.6, yt + 4.8)
+    for net, y in (("inn", yb - 4.0), ("inp", yt + 4.0)):
+        box = (first["N" if net == "inn" else "P"], y - 0.8, (first["N" if net == "inn" else "P"]) + 1.6, y + 0.8)
+        cv.stack("m2", "m5", *box)
+        buses.append((net, y, 0.0, box[2]))
+    return yb - 7.7, yt + 6.2
+
+
+def draw_fb(params):
+    cv = Canvas("posta_lna_fb")
+    buses = []
+    ax, ay = 30.0, 10.0
+    cap_array(cv, ax, ay, params, buses)
+
+    # reset switches in an isolated p-well on vcm_lna
+    sw = params["reset"]
+    y0 = ay + 8.0
+    row = Row(cv, 4.0, y0, sw["kind"], sw["w"], sw["l"],
+              [(["rstg"], ["inn", "out"]), (["rstg"], ["inp", "vcm_lna"])], "vcm_lna",
+              below=["vcm_lna", "inn", "out", "inp", "vdd"], above=["rstg"])
+    buses += [(net, y, row.x0 - 2.5, row.x1) for net, y in row.bus_list()]
+    rx0, ry0, rx1, ry1 = row.x0, row.y0 - 0.45 - STRIP, row.x1, row.y1 + 0.8 + STRIP
+    cv.rect("dnwell", rx0 - 1.73, ry0 - 1.73, rx1 + 1.73, ry1 + 1.73)
+    for box in ((rx0 - 2.13, ry0 - 2.13, rx1 + 2.13, ry0 - 0.7),
+                (rx0 - 2.13, ry1 + 0.7, rx1 + 2.13, ry1 + 2.13),
+                (rx0 - 2.13, ry0 - 2.13, rx0 - 0.7, ry1 + 2.13),
+                (rx1 + 0.7, ry0 - 2.13, rx1 + 2.13, ry1 + 2.13)):
+        cv.rect("nwell", *box)
+    tx0, ty0 = rx0 - 1.56, ry0 - 1.56
+    cv.rect("tap", tx0, ty0, rx1 + 1.0, ty0 + STRIP)
+    cv.rect("nsdm", tx0 - 0.125, ty0 - 0.125, rx1 + 1.125, ty0 + STRIP + 0.125)
+    cv.licon_column(tx0 + 0.12, ty0 + 0.06, rx1 + 0.88, ty0 + STRIP - 0.06)
+    cv.rect("li", tx0 + 0.06, ty0 + 0.06, rx1 + 0.94, ty0 + STRIP - 0.06)
+    cv.cuts("mcon", 0.17, 0.19, tx0 + 0.1, ty0 + 0.06, tx0 + 0.7, ty0 + STRIP - 0.06)
+    cv.rect("m1", tx0 + 0.05, ty0 + 0.02, tx0 + 0.75, ty0 + STRIP - 0.02)
+    drop(cv, tx0 + 0.4, ty0 + 0.1, row.buses["vdd"])
+    top = ry1 + 2.13
+
+    # substrate tap on vss
+    sx0, sy0 = 3.0, ay + 1.0
+    cv.rect("tap", sx0, sy0, sx0 + 16.0, sy0 + STRIP)
+    cv.rect("psdm", sx0 - 0.125, sy0 - 0.125, sx0 + 16.125, sy0 + STRIP + 0.125)
+    cv.licon_column(sx0 + 0.12, sy0 + 0.06, sx0 + 15.88, sy0 + STRIP - 0.06)
+    cv.rect("li", sx0 + 0.06, sy0 + 0.06, sx0 + 15.94, sy0 + STRIP - 0.06)
+    cv.cuts("mcon", 0.17, 0.19, sx0 + 0.1, sy0 + 0.06, sx0 + 15.9, sy0 + STRIP - 0.06)
+    cv.rect("m1", sx0 + 0.05, sy0 + 0.02, sx0 + 15.95, sy0 + STRIP - 0.02)
+    for x in (sx0 + 1.0, sx0 + 15.0):
+        drop(cv, x, sy0 + 0.1, ay - 6.2)
+
+    # pseudo-resistors, each balanced pair in its own n-well
+    ps = params["pseudo"]
+    for a, gate, b, body in (("inn", "gn", "out", "vcm_lna"),
+                             ("inp", "gp", "vcm_lna", "vcm_lna"),
+                             ("vin", "gv", "vrefel", "vrefel")):
+        below = unique([body, a, gate, b])
+        y0 = top + 6.0 + below_extent(len(below))
+        row = Row(cv, 4.0, y0, ps["kind"], ps["w"], ps["l"], [([gate, gate], [a, gate, b])],
+                  body, well=True, below=below, above=[gate])
+        buses += [(net, y, row.x0, row.x1) for net, y in row.bus_list()]
+        top = row.top
+
+    trunks = route(cv, buses, 1.0)
+    for net in ["vin", "vrefel", "inp", "inn", "out", "vcm_lna", "rstg", "vdd", "vss"]:
+        ys = [y for n, y, _, _ in buses if n == net]
+        if net in trunks:
+            cv.label("m3", net, trunks[net], (min(ys) + max(ys)) / 2)
+        else:
+            x_start = next(x for n, _, x, _ in buses if n == net)
+            cv.label("m2", net, x_start + 0.3, ys[0])
+    return cv
+
+
+# ------------------------------------------------------------------------------
 #  Main
 # ------------------------------------------------------------------------------
 
@@ -477,6 +682,7 @@ def main():
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
     write(draw_ota(OTA), os.path.join(args.out, "posta_lna_ota.gds"))
+    write(draw_fb(FB), os.path.join(args.out, "posta_lna_fb.gds"))
 
 
 if __name__ == "__main__":
