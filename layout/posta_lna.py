@@ -470,8 +470,18 @@ FB = {
     "pitch": 11.0,
     "columns": 10,
     "rows": 11,
-    "pseudo": {"kind": "p", "w": 0.42, "l": 0.4},
-    "reset": {"kind": "n", "w": 0.42, "l": 8},
+    "devices": [
+        # weak reset, XSN and XSP
+        {"kind": "n", "w": 0.42, "l": 8, "body": "vcm_lna", "well": "iso",
+         "islands": [(["rstg"], ["inn", "out"]), (["rstg"], ["inp", "vcm_lna"])]},
+        # pseudo-resistor pairs XPN, XPP, XPV
+        {"kind": "p", "w": 0.42, "l": 0.4, "body": "vcm_lna", "well": "n",
+         "islands": [(["gn", "gn"], ["inn", "gn", "out"])]},
+        {"kind": "p", "w": 0.42, "l": 0.4, "body": "vcm_lna", "well": "n",
+         "islands": [(["gp", "gp"], ["inp", "gp", "vcm_lna"])]},
+        {"kind": "p", "w": 0.42, "l": 0.4, "body": "vrefel", "well": "n",
+         "islands": [(["gv", "gv"], ["vin", "gv", "vrefel"])]},
+    ],
 }
 
 
@@ -602,26 +612,18 @@ def cap_array(cv, ax, ay, params, buses):
     return yb - 7.7, yt + 6.2
 
 
-def draw_fb(params):
-    cv = Canvas("posta_lna_fb")
-    buses = []
-    ax, ay = 30.0, 10.0
-    cap_array(cv, ax, ay, params, buses)
-
-    # reset switches in an isolated p-well on vcm_lna
-    sw = params["reset"]
-    y0 = ay + 8.0
-    row = Row(cv, 4.0, y0, sw["kind"], sw["w"], sw["l"],
-              [(["rstg"], ["inn", "out"]), (["rstg"], ["inp", "vcm_lna"])], "vcm_lna",
-              below=["vcm_lna", "inn", "out", "inp", "vdd"], above=["rstg"])
-    buses += [(net, y, row.x0 - 2.5, row.x1) for net, y in row.bus_list()]
-    rx0, ry0, rx1, ry1 = row.x0, row.y0 - 0.45 - STRIP, row.x1, row.y1 + 0.8 + STRIP
+def iso_well(cv, row, vdd_bus):
+    """Deep n-well under a row, n-well ring on vdd around its p-well."""
+    rx0, ry0 = row.x0, row.y0 - 0.45 - STRIP
+    rx1, ry1 = row.x1, row.y1 + 0.8 + STRIP
     cv.rect("dnwell", rx0 - 1.73, ry0 - 1.73, rx1 + 1.73, ry1 + 1.73)
     for box in ((rx0 - 2.13, ry0 - 2.13, rx1 + 2.13, ry0 - 0.7),
                 (rx0 - 2.13, ry1 + 0.7, rx1 + 2.13, ry1 + 2.13),
                 (rx0 - 2.13, ry0 - 2.13, rx0 - 0.7, ry1 + 2.13),
                 (rx1 + 0.7, ry0 - 2.13, rx1 + 2.13, ry1 + 2.13)):
         cv.rect("nwell", *box)
+
+    # ring tap, li along the ring and met1 only at its left end
     tx0, ty0 = rx0 - 1.56, ry0 - 1.56
     cv.rect("tap", tx0, ty0, rx1 + 1.0, ty0 + STRIP)
     cv.rect("nsdm", tx0 - 0.125, ty0 - 0.125, rx1 + 1.125, ty0 + STRIP + 0.125)
@@ -629,8 +631,15 @@ def draw_fb(params):
     cv.rect("li", tx0 + 0.06, ty0 + 0.06, rx1 + 0.94, ty0 + STRIP - 0.06)
     cv.cuts("mcon", 0.17, 0.19, tx0 + 0.1, ty0 + 0.06, tx0 + 0.7, ty0 + STRIP - 0.06)
     cv.rect("m1", tx0 + 0.05, ty0 + 0.02, tx0 + 0.75, ty0 + STRIP - 0.02)
-    drop(cv, tx0 + 0.4, ty0 + 0.1, row.buses["vdd"])
-    top = ry1 + 2.13
+    drop(cv, tx0 + 0.4, ty0 + 0.1, vdd_bus)
+    return ry0 - 2.13, ry1 + 2.13
+
+
+def draw_fb(params):
+    cv = Canvas("posta_lna_fb")
+    buses = []
+    ax, ay = 30.0, 10.0
+    cap_array(cv, ax, ay, params, buses)
 
     # substrate tap on vss
     sx0, sy0 = 3.0, ay + 1.0
@@ -643,17 +652,22 @@ def draw_fb(params):
     for x in (sx0 + 1.0, sx0 + 15.0):
         drop(cv, x, sy0 + 0.1, ay - 6.2)
 
-    # pseudo-resistors, each balanced pair in its own n-well
-    ps = params["pseudo"]
-    for a, gate, b, body in (("inn", "gn", "out", "vcm_lna"),
-                             ("inp", "gp", "vcm_lna", "vcm_lna"),
-                             ("vin", "gv", "vrefel", "vrefel")):
-        below = unique([body, a, gate, b])
-        y0 = top + 6.0 + below_extent(len(below))
-        row = Row(cv, 4.0, y0, ps["kind"], ps["w"], ps["l"], [([gate, gate], [a, gate, b])],
-                  body, well=True, below=below, above=[gate])
-        buses += [(net, y, row.x0, row.x1) for net, y in row.bus_list()]
+    # switches and pseudo-resistors, one row each, upwards
+    top = ay + 2.0
+    for dev in params["devices"]:
+        below = unique([dev["body"]] + [n for _, strips in dev["islands"] for n in strips])
+        above = unique([n for gates, _ in dev["islands"] for n in gates])
+        iso = dev["well"] == "iso"
+        if iso:
+            below.append("vdd")
+        y0 = top + (6.0 if iso else 5.0) + below_extent(len(below))
+        row = Row(cv, 4.0, y0, dev["kind"], dev["w"], dev["l"], dev["islands"], dev["body"],
+                  well=dev["well"] == "n", below=below, above=above)
+        buses += [(net, y, row.x0 - 2.5, row.x1) for net, y in row.bus_list()]
         top = row.top
+        if iso:
+            _, well_top = iso_well(cv, row, row.buses["vdd"])
+            top = max(top, well_top) + 2.0
 
     trunks = route(cv, buses, 1.0)
     for net in ["vin", "vrefel", "inp", "inn", "out", "vcm_lna", "rstg", "vdd", "vss"]:
