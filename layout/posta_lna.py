@@ -125,12 +125,24 @@ def mos_island(cv, x0, y0, kind, w, l, gates, strips):
     for i, net in enumerate(gates):
         gx = x0 + STRIP + i * pitch
         cv.rect("poly", gx, y0 - 0.13, gx + l, top + 0.485)
-        cv.cuts("licon", 0.17, 0.17, gx + 0.08, top + 0.235, gx + l - 0.08, top + 0.405)
-        cv.rect("li", gx, top + 0.235, gx + l, top + 0.405)
-        cv.cuts("mcon", 0.17, 0.19, gx + 0.08, top + 0.235, gx + l - 0.08, top + 0.405)
-        cv.rect("m1", gx, top + 0.205, gx + l, top + 0.435)
+        if l >= 0.33:
+            cv.cuts("licon", 0.17, 0.17, gx + 0.08, top + 0.235, gx + l - 0.08, top + 0.405)
+            cv.rect("li", gx, top + 0.235, gx + l, top + 0.405)
+            cv.cuts("mcon", 0.17, 0.19, gx + 0.08, top + 0.235, gx + l - 0.08, top + 0.405)
+            cv.rect("m1", gx, top + 0.205, gx + l, top + 0.435)
         gate_pins.append((net, gx + l / 2))
-    cv.rect("npc", x0 + STRIP, top + 0.135, x0 + width - STRIP, top + 0.505)
+
+    # gates too short for their own contact share one poly bar
+    if l < 0.33:
+        assert len(set(gates)) == 1, "short fingers of one island need one gate net"
+        bx0, bx1 = x0 + STRIP - 0.1, x0 + width - STRIP + 0.1
+        cv.rect("poly", bx0, top + 0.155, bx1, top + 0.485)
+        cv.cuts("licon", 0.17, 0.17, bx0 + 0.08, top + 0.235, bx1 - 0.08, top + 0.405)
+        cv.rect("li", bx0, top + 0.235, bx1, top + 0.405)
+        cv.cuts("mcon", 0.17, 0.19, bx0 + 0.08, top + 0.235, bx1 - 0.08, top + 0.405)
+        cv.rect("m1", bx0, top + 0.205, bx1, top + 0.435)
+        gate_pins = [(gates[0], (bx0 + bx1) / 2)]
+    cv.rect("npc", x0 + STRIP - 0.2, top + 0.135, x0 + width - STRIP + 0.2, top + 0.505)
     return width, strip_pins, gate_pins
 
 
