@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import math
 import os
 
 import gdstk
@@ -173,8 +172,6 @@ class Row:
 
     def __init__(self, cv, x0, y0, kind, w, l, islands, body, well=None,
                  below=None, above=None):
-        self.cv = cv
-        self.kind = kind
         self.strips, self.gates = [], []
         x = x0 + STRIP + TAP_GAP
         for gates, strips in islands:
@@ -310,7 +307,7 @@ def resistor_block(cv, x0, y0, width, body, pairs, dummy):
     return terminals, bottom_pad, lowest - 0.6, highest
 
 
-def mim(cv, x0, y0, size, top_net_side="left"):
+def mim(cv, x0, y0, size):
     """One MIM capacitor: met3 bottom plate, capm, via3 array and met4 top plate."""
     cv.rect("capm", x0, y0, x0 + size, y0 + size)
     cv.rect("m3", x0 - 0.2, y0 - 0.2, x0 + size + 0.2, y0 + size + 0.2)
