@@ -312,7 +312,8 @@ def mim(cv, x0, y0, size):
     cv.rect("capm", x0, y0, x0 + size, y0 + size)
     cv.rect("m3", x0 - 0.2, y0 - 0.2, x0 + size + 0.2, y0 + size + 0.2)
     cv.rect("m4", x0 + 0.195, y0 + 0.195, x0 + size - 0.195, y0 + size - 0.195)
-    cv.cuts("via3", 0.2, 0.2, x0 + 0.35, y0 + 0.35, x0 + size - 0.35, y0 + size - 0.35)
+    space = 0.2 if size < 40 else 1.8
+    cv.cuts("via3", 0.2, space, x0 + 0.35, y0 + 0.35, x0 + size - 0.35, y0 + size - 0.35)
 
 
 # ------------------------------------------------------------------------------
@@ -357,12 +358,18 @@ def below_extent(count):
 # ------------------------------------------------------------------------------
 
 OTA = {
-    "bias":   {"kind": "p", "w": 2.5, "l": 4},
-    "pair":   {"kind": "p", "w": 21, "l": 1, "units": 10, "rows": 2},
-    "mirror": {"kind": "nlvt", "w": 7.5, "l": 2, "units": 10},
-    "second": {"kind": "n", "w": 2, "l": 8},
-    "degeneration": {"width": 0.5, "body": 35.45, "segments": 8},
+    "bias":          {"kind": "p", "w": 2.5, "l": 4},
+    "pair":          {"kind": "plvt", "w": 20, "l": 2, "units": 6, "rows": 2},
+    "mirror":        {"kind": "nlvt", "w": 7.5, "l": 2, "units": 10},
+    "second":        {"kind": "n", "w": 2, "l": 8},
+    "second_preset": {"kind": "n", "w": 4, "l": 8, "units": 7},
+    "source_preset": {"kind": "p", "w": 10, "l": 4, "units": 7},
+    "nswitch":       {"kind": "n", "w": 1, "l": 0.15},
+    "pswitch":       {"kind": "p", "w": 0.42, "l": 0.5},
+    "pswitch_short": {"kind": "p", "w": 1, "l": 0.15},
+    "degeneration":  {"width": 0.5, "body": 35.45, "segments": 8},
     "cc": 31.5,
+    "ce": 120,
 }
 GAP = 1.5
 
@@ -383,23 +390,29 @@ class Stack:
         return row
 
 
+def plate_cap(cv, stack, size, top_net, bottom_net):
+    """MIM capacitor at the left edge, bottom plate fed from below, top plate from the left."""
+    x0, y0 = 3.5, stack.top + 1.6
+    mim(cv, x0, y0, size)
+    cv.rect("m3", x0 - 0.2, y0 - 1.6, x0 + 6.0, y0)
+    cv.via("via2", x0 - 0.2, y0 - 1.4, x0 + 6.0, y0 - 0.6)
+    stack.buses.append((bottom_net, y0 - 1.0, 0.0, x0 + 6.0))
+    ym = y0 + size / 2
+    cv.rect("m4", x0 - 3.2, ym - 1.0, x0 + 1.0, ym + 1.0)
+    cv.via("via3", x0 - 3.2, ym - 1.0, x0 - 1.6, ym + 1.0)
+    cv.via("via2", x0 - 3.2, ym - 0.6, x0 - 1.6, ym + 0.6)
+    stack.buses.append((top_net, ym, 0.0, x0 - 1.6))
+    stack.top = y0 + size + 0.2
+
+
 def draw_ota(params):
     cv = Canvas("posta_lna_ota")
     stack = Stack(cv)
 
-    # compensation capacitor, bottom plate on out
-    size = params["cc"]
-    cx0, cy0 = 3.5, 1.6
-    mim(cv, cx0, cy0, size)
-    cv.rect("m3", cx0 - 0.2, cy0 - 1.6, cx0 + 6.0, cy0)
-    cv.via("via2", cx0 - 0.2, cy0 - 1.4, cx0 + 6.0, cy0 - 0.6)
-    stack.buses.append(("out", cy0 - 1.0, 0.0, cx0 + 6.0))
-    ym = cy0 + size / 2
-    cv.rect("m4", cx0 - 3.2, ym - 1.0, cx0 + 1.0, ym + 1.0)
-    cv.via("via3", cx0 - 3.2, ym - 1.0, cx0 - 1.6, ym + 1.0)
-    cv.via("via2", cx0 - 3.2, ym - 0.6, cx0 - 1.6, ym + 0.6)
-    stack.buses.append(("x", ym, 0.0, cx0 - 1.6))
-    stack.top = cy0 + size + 0.2
+    # preset compensation and Miller capacitors, bottom plates on out
+    plate_cap(cv, stack, params["ce"], "xe", "out")
+    stack.top += 1.5
+    plate_cap(cv, stack, params["cc"], "x", "out")
 
     # degeneration resistors
     res = params["degeneration"]
@@ -416,7 +429,21 @@ def draw_ota(params):
         stack.buses.append((net, y, 0.0, max(xs) + 0.3))
     stack.top = highest
 
-    # second stage, dummies at both ends
+    # preset switches XSE, XSFN and XSB (two fingers)
+    sw = params["nswitch"]
+    stack.row(sw["kind"], sw["w"], sw["l"],
+              [(["pre"], ["x", "xe"]), (["preb"], ["xe", "out"]),
+               (["pre", "pre"], ["out", "ob", "out"])],
+              "vss", ["vss", "x", "xe", "out", "ob"], ["pre", "preb"])
+
+    # preset second-stage sink XM5B, dummies at both ends
+    sec = params["second_preset"]
+    gates, strips = finger_pattern(["B"] * sec["units"], "vss", "vss", {"B": "ob"})
+    gates = ["x" if g == "B" else g for g in gates]
+    stack.row(sec["kind"], sec["w"], sec["l"], [(gates, strips)], "vss",
+              ["vss", "ob"], ["x", "vss"])
+
+    # second stage XM5, dummies at both ends
     sec = params["second"]
     stack.row(sec["kind"], sec["w"], sec["l"],
               [(["vss", "x", "x", "vss"], ["vss", "vss", "out", "vss", "vss"])],
@@ -454,6 +481,22 @@ def draw_ota(params):
         stack.row(pair["kind"], pair["w"], pair["l"], [(gates, strips)], "tail",
                   ["tail", "x", "d"], ["inp", "inn", "tail"], well=True)
 
+    # preset gate switches XS6G and XS6U, and XSFP
+    sw = params["pswitch"]
+    stack.row(sw["kind"], sw["w"], sw["l"],
+              [(["preb"], ["g6b", "ib"]), (["pre"], ["g6b", "vdd"])],
+              "vdd", ["vdd", "g6b", "ib"], ["pre", "preb"], well=True)
+    sw = params["pswitch_short"]
+    stack.row(sw["kind"], sw["w"], sw["l"], [(["pre"], ["xe", "out"])],
+              "vdd", ["vdd", "xe", "out"], ["pre"], well=True)
+
+    # preset output source XM6B, dummies at both ends
+    src = params["source_preset"]
+    gates, strips = finger_pattern(["B"] * src["units"], "vdd", "vdd", {"B": "out"})
+    gates = ["g6b" if g == "B" else g for g in gates]
+    stack.row(src["kind"], src["w"], src["l"], [(gates, strips)], "vdd",
+              ["vdd", "out"], ["g6b", "vdd"], well=True)
+
     # bias mirror: MT (T) six units, M6 (S) two, MB (B) one
     bias = params["bias"]
     units = ["T", "T", "T", "S", "B", "S", "T", "T", "T"]
@@ -463,7 +506,7 @@ def draw_ota(params):
               ["vdd", "ib", "tail", "out"], ["ib", "vdd"], well=True)
 
     trunks = route(cv, stack.buses, -0.5)
-    for net in ["inp", "inn", "out", "ib", "vdd", "vss"]:
+    for net in ["inp", "inn", "out", "ib", "pre", "preb", "vdd", "vss"]:
         x = trunks[net]
         ys = [y for n, y, _, _ in stack.buses if n == net]
         cv.label("m3", net, x, (min(ys) + max(ys)) / 2)
@@ -483,6 +526,9 @@ FB = {
         # weak reset, XSN and XSP
         {"kind": "n", "w": 0.42, "l": 8, "body": "vcm_lna", "well": "iso",
          "islands": [(["rstg"], ["inn", "out"]), (["rstg"], ["inp", "vcm_lna"])]},
+        # strong preset, XQN and XQP
+        {"kind": "n", "w": 0.42, "l": 0.5, "body": "vcm_lna", "well": "iso",
+         "islands": [(["pre"], ["inn", "out"]), (["pre"], ["inp", "vcm_lna"])]},
         # pseudo-resistor pairs XPN, XPP, XPV
         {"kind": "p", "w": 0.42, "l": 0.4, "body": "vcm_lna", "well": "n",
          "islands": [(["gn", "gn"], ["inn", "gn", "out"])]},
@@ -679,7 +725,7 @@ def draw_fb(params):
             top = max(top, well_top) + 2.0
 
     trunks = route(cv, buses, 1.0)
-    for net in ["vin", "vrefel", "inp", "inn", "out", "vcm_lna", "rstg", "vdd", "vss"]:
+    for net in ["vin", "vrefel", "inp", "inn", "out", "vcm_lna", "rstg", "pre", "vdd", "vss"]:
         ys = [y for n, y, _, _ in buses if n == net]
         if net in trunks:
             cv.label("m3", net, trunks[net], (min(ys) + max(ys)) / 2)
