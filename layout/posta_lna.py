@@ -174,8 +174,10 @@ class Row:
                  below=None, above=None):
         self.strips, self.gates = [], []
         x = x0 + STRIP + TAP_GAP
-        for gates, strips in islands:
-            width, strip_pins, gate_pins = mos_island(cv, x, y0, kind, w, l, gates, strips)
+        for island in islands:
+            gates, strips = island[:2]
+            length = island[2] if len(island) > 2 else l
+            width, strip_pins, gate_pins = mos_island(cv, x, y0, kind, w, length, gates, strips)
             self.strips += strip_pins
             self.gates += gate_pins
             x += width + ISLAND_GAP
@@ -523,12 +525,10 @@ FB = {
     "columns": 10,
     "rows": 11,
     "devices": [
-        # weak reset, XSN and XSP
+        # weak reset XSN and XSP, strong preset XQN and XQP, one isolated p-well
         {"kind": "n", "w": 0.42, "l": 8, "body": "vcm_lna", "well": "iso",
-         "islands": [(["rstg"], ["inn", "out"]), (["rstg"], ["inp", "vcm_lna"])]},
-        # strong preset, XQN and XQP
-        {"kind": "n", "w": 0.42, "l": 0.5, "body": "vcm_lna", "well": "iso",
-         "islands": [(["pre"], ["inn", "out"]), (["pre"], ["inp", "vcm_lna"])]},
+         "islands": [(["rstg"], ["inn", "out"]), (["rstg"], ["inp", "vcm_lna"]),
+                     (["pre"], ["inn", "out"], 0.5), (["pre"], ["inp", "vcm_lna"], 0.5)]},
         # pseudo-resistor pairs XPN, XPP, XPV
         {"kind": "p", "w": 0.42, "l": 0.4, "body": "vcm_lna", "well": "n",
          "islands": [(["gn", "gn"], ["inn", "gn", "out"])]},
@@ -710,8 +710,8 @@ def draw_fb(params):
     # switches and pseudo-resistors, one row each, upwards
     top = ay + 2.0
     for dev in params["devices"]:
-        below = unique([dev["body"]] + [n for _, strips in dev["islands"] for n in strips])
-        above = unique([n for gates, _ in dev["islands"] for n in gates])
+        below = unique([dev["body"]] + [n for island in dev["islands"] for n in island[1]])
+        above = unique([n for island in dev["islands"] for n in island[0]])
         iso = dev["well"] == "iso"
         if iso:
             below.append("vdd")
