@@ -8,12 +8,13 @@ XCK   clk        0 bench_clock_high
 Vmode mode_drive 0 {vdd}
 Vrstl rstl_drive 0 0
 Vrstb rstb_drive 0 0
+Vpre  pre_drive  0 0
 
 .control
 set num_threads=1
 op
-let lna_inn = abs(v(xdut.xlna.inn) - v(xdut.vcm_lna))*1e3
-let lna_inp = abs(v(xdut.xlna.inp) - v(xdut.vcm_lna))*1e3
+let lna_inn = abs(v(xdut.xlna.inn) - v(vcm))*1e3
+let lna_inp = abs(v(xdut.xlna.inp) - v(vcm))*1e3
 let bpf_sn  = abs(v(xdut.xbpf.sn) - v(vcm))*1e3
 echo "dc_lna_inn_mv = $&lna_inn"
 echo "dc_lna_inp_mv = $&lna_inp"

@@ -1,14 +1,16 @@
 * channel.sp    Power-up, sampled 1 kHz gain, start-up time and power
 .include benches/parts/fixture.sp
 
-* Supply ramps in 100 us from zero. Both resets are held for 64 clock cycles
-* after the ramp, as the controller will, then the spike range runs.
+* Supply ramps in 100 us from zero. The controller's sequence follows: the
+* LNA preset for 32 cycles after the ramp, then 32 cycles of the weak reset,
+* with the band stage reset through both, then the spike range runs.
 Vdd   vdd        0 PWL(0 0 100u {vdd})
 Vsrc  tissue     0 dc 0 SIN(0 250u 1k)
 XCK   clk        0 bench_clock
 Vmode mode_drive 0 PWL(0 0 100u {vdd})
 Vrstl rstl_drive 0 PWL(0 0 100u {vdd} 3.3m {vdd} 3.30001m 0)
 Vrstb rstb_drive 0 PWL(0 0 100u {vdd} 3.3m {vdd} 3.30001m 0)
+Vpre  pre_drive  0 PWL(0 0 100u {vdd} 1.7m {vdd} 1.70001m 0)
 
 .control
 set num_threads=1

@@ -1,14 +1,20 @@
-* stab_lna.sp    LNA loop gain, normal and with the reset on
+* stab_lna.sp    LNA loop gain, normal, with the reset on and in preset
 .include benches/parts/stab_fixture.sp
 
 * loop broken at the OTA output
 Vi   x lna_out dc 0 ac {inject_voltage}
 Ii   0 x dc 0 ac {1-inject_voltage}
-XOTA inp inn x ib_lna vdd 0 posta_lna_ota
-XFB  vin 0 inp inn lna_out vcm_lna rstg vdd 0 posta_lna_fb
-XBPF lna_out vcm_lna bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb
+XOTA inp inn x ib_lna pre preb vdd 0 posta_lna_ota
+XFB  vin 0 inp inn lna_out vcm rstg pre vdd 0 posta_lna_fb
+XBPF lna_out vcm bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb
 +    vdd 0 posta_bpf
 XBUF bpf_out vout ib_buf vdd 0 posta_buf
+
+* well junctions of the LNA parent
+XDNN 0 vcm  sky130_fd_pr__model__parasitic__diode_ps2dn area=30  perim=22
+XDNP 0 vcm  sky130_fd_pr__model__parasitic__diode_ps2dn area=30  perim=22
+XDNV 0 0    sky130_fd_pr__model__parasitic__diode_ps2dn area=30  perim=22
+XDDN 0 vdd  sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=56
 
 .control
 set num_threads=1
@@ -38,5 +44,20 @@ let ix_i = i(vi)
 let vx_v = ac3.vx_v
 let ix_v = ac3.ix_v
 wrdata tian_rst.txt vx_v ix_v vx_i ix_i
+
+alterparam inject_voltage=1
+alterparam lna_preset=1
+reset
+ac dec 10 1e-7 100meg
+let vx_v = v(x)
+let ix_v = i(vi)
+alterparam inject_voltage=0
+reset
+ac dec 10 1e-7 100meg
+let vx_i = v(x)
+let ix_i = i(vi)
+let vx_v = ac5.vx_v
+let ix_v = ac5.ix_v
+wrdata tian_pre.txt vx_v ix_v vx_i ix_i
 .endc
 .end

@@ -2,12 +2,15 @@
 .include benches/parts/fixture.sp
 
 * 30 tones of 20 uV on a 100 Hz grid to 3 kHz, phases spread as k^2 to keep
-* the crest factor low
+* the crest factor low. From the operating point the LNA preset holds for 32
+* cycles and the weak reset for 32 more, with the band stage reset through
+* both.
 Vdd   vdd        0 {vdd}
 XCK   clk        0 bench_clock
 Vmode mode_drive 0 {vdd}
-Vrstl rstl_drive 0 PWL(0 {vdd} 500u {vdd} 500.005u 0)
-Vrstb rstb_drive 0 PWL(0 {vdd} 500u {vdd} 500.005u 0)
+Vrstl rstl_drive 0 PWL(0 {vdd} 3.2m {vdd} 3.20001m 0)
+Vrstb rstb_drive 0 PWL(0 {vdd} 3.2m {vdd} 3.20001m 0)
+Vpre  pre_drive  0 PWL(0 {vdd} 1.6m {vdd} 1.60001m 0)
 Bsrc  tissue     0 V = 20u*(
 + sin(2*pi*100*time + pi*1/30)   + sin(2*pi*200*time + pi*4/30)   + sin(2*pi*300*time + pi*9/30)
 + + sin(2*pi*400*time + pi*16/30)  + sin(2*pi*500*time + pi*25/30)  + sin(2*pi*600*time + pi*36/30)
@@ -23,7 +26,7 @@ Bsrc  tissue     0 V = 20u*(
 .control
 set num_threads=1
 save v(clk) v(held) v(tissue)
-tran 1u 15m 0 2u
+tran 1u 17.7m 0 2u
 wrdata tran.txt v(clk) v(held) v(tissue)
 .endc
 .end

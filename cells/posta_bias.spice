@@ -57,17 +57,6 @@ XMNF  tf tf vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2
 XMTF  tail_f tf vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 $ field tail, 5.5 nA
 
 * ------------------------------------------------------------------------------
-*  vcm_lna replica
-* ------------------------------------------------------------------------------
-
-* 1 MOhm keeps the replica tail 0.25 V below vdd at 250 nA
-XRH1  vdd rh1 vss sky130_fd_pr__res_high_po W=0.35 L=250
-XRH2  rh1 rh2 vss sky130_fd_pr__res_high_po W=0.35 L=250
-XRH3  rh2 rh3 vss sky130_fd_pr__res_high_po W=0.35 L=250
-XRH4  rh3 rsrc vss sky130_fd_pr__res_high_po W=0.35 L=250
-XMR   vcm_lna vcm_lna rsrc rsrc sky130_fd_pr__pfet_01v8 W=140 L=1 ad=40.6 as=40.6 pd=280.58 ps=280.58   $ one sixth of an input device, same density
-
-* ------------------------------------------------------------------------------
 *  LNA reset-gate level
 * ------------------------------------------------------------------------------
 

@@ -44,8 +44,8 @@ Cw_n2 n2 vss 3f
 *  Clock generator
 * ------------------------------------------------------------------------------
 
-.subckt posta_clkgen clk mode rst_lna rst_bpf vrst ph1 ph1b ph2 ph2b m mb rb rbb es esb
-+ rstg vdd vss
+.subckt posta_clkgen clk mode rst_lna rst_bpf rst_pre vrst ph1 ph1b ph2 ph2b m mb rb rbb
++ es esb rstg pre preb vdd vss
 
 * clock input
 XIC1 clk  clkb  vdd vss posta_clkgen_inv
@@ -78,6 +78,10 @@ XIL1 rst_lna rlb vdd vss posta_clkgen_inv
 XMLP rstg rlb vrst vrst sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMLN rstg rlb vss  vss  sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* LNA preset drives, full swing
+XIP1 rst_pre preb vdd vss posta_clkgen_inv
+XIP2 preb pre     vdd vss posta_clkgen_inv
+
 * wire loads
 Cw_ph1  ph1  vss 10f
 Cw_ph1b ph1b vss 10f
@@ -90,4 +94,6 @@ Cw_rbb  rbb  vss 15f
 Cw_es   es   vss 5f
 Cw_esb  esb  vss 5f
 Cw_rstg rstg vss 10f
+Cw_pre  pre  vss 10f
+Cw_preb preb vss 5f
 .ends posta_clkgen

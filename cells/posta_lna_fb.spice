@@ -2,7 +2,7 @@
 *  posta_lna_fb.spice    LNA capacitor network, pseudo-resistors, reset
 * ==============================================================================
 
-.subckt posta_lna_fb vin vrefel inp inn out vcm_lna rstg vdd vss
+.subckt posta_lna_fb vin vrefel inp inn out vcm_lna rstg pre vdd vss
 
 * ------------------------------------------------------------------------------
 *  Signal side
@@ -25,6 +25,9 @@ XPN2  out  gn   gn   vcm_lna sky130_fd_pr__pfet_01v8 W=0.42 L=0.4 ad=0.12 as=0.1
 * Weak reset, about 1 Gohm at rstg = vrst, isolated p-well on vcm_lna
 XSN   inn  rstg out  vcm_lna sky130_fd_pr__nfet_01v8 W=0.42 L=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* Preset, inn to out so that the OTA auto-zeroes, same isolated p-well
+XQN   inn  pre  out  vcm_lna sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * ------------------------------------------------------------------------------
 *  Reference side
 * ------------------------------------------------------------------------------
@@ -39,6 +42,7 @@ XPP1  inp  gp   gp   vcm_lna sky130_fd_pr__pfet_01v8 W=0.42 L=0.4 ad=0.12 as=0.1
 XPP2  vcm_lna gp gp   vcm_lna sky130_fd_pr__pfet_01v8 W=0.42 L=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 XSP   inp  rstg vcm_lna vcm_lna sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQP   inp  pre  vcm_lna vcm_lna sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 *  Electrode DC path
@@ -47,21 +51,6 @@ XSP   inp  rstg vcm_lna vcm_lna sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.
 * vin rests at vrefel, so the n-wells sit there too
 XPV1  vin  gv   gv   vrefel sky130_fd_pr__pfet_01v8 W=0.42 L=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPV2  vrefel gv gv    vrefel sky130_fd_pr__pfet_01v8 W=0.42 L=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* ------------------------------------------------------------------------------
-*  Well junctions
-* ------------------------------------------------------------------------------
-
-* The pseudo-resistor n-wells and the reset switches' isolated p-well all sit
-* on vcm_lna or vrefel, so their leakage never reaches inn or inp. The kit's
-* well diodes are estimates of a 5 um square well each, deep n-well at vdd.
-* The p-well to deep n-well diode is left out because its model stops the
-* operating point converging at ff_hot. It joins vcm_lna and vdd, two
-* low-impedance nodes.
-XDNN  vss  vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=25 perim=20
-XDNP  vss  vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=25 perim=20
-XDNV  vss  vrefel  sky130_fd_pr__model__parasitic__diode_ps2dn area=25 perim=20
-XDDN  vss  vdd     sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 
 * ------------------------------------------------------------------------------
 *  Wire and bottom-plate loads

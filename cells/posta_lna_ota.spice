@@ -2,7 +2,7 @@
 *  posta_lna_ota.spice    LNA OTA, PMOS-pair two-stage Miller
 * ==============================================================================
 
-.subckt posta_lna_ota inp inn out ib vdd vss
+.subckt posta_lna_ota inp inn out ib pre preb vdd vss
 
 * ------------------------------------------------------------------------------
 *  Bias mirror
@@ -17,9 +17,10 @@ XMT   tail ib   vdd  vdd  sky130_fd_pr__pfet_01v8 W=30  L=4   ad=8.7   as=8.7   
 *  Input pair and degenerated mirror
 * ------------------------------------------------------------------------------
 
-* Weak inversion, gm/ID 21, W and L from the 1/f and Cgg trade
-XM1   x    inp  tail tail sky130_fd_pr__pfet_01v8 W=840 L=1   ad=243.6 as=243.6 pd=1680.58 ps=1680.58
-XM2   d    inn  tail tail sky130_fd_pr__pfet_01v8 W=840 L=1   ad=243.6 as=243.6 pd=1680.58 ps=1680.58
+* Low-threshold pair in weak inversion, gm/ID 21. Its |VGS| of 0.1 V to
+* 0.55 V over the corners leaves the tail room with the inputs at vdd/2.
+XM1   x    inp  tail tail sky130_fd_pr__pfet_01v8_lvt W=480 L=2 ad=139.2 as=139.2 pd=960.58 ps=960.58
+XM2   d    inn  tail tail sky130_fd_pr__pfet_01v8_lvt W=480 L=2 ad=139.2 as=139.2 pd=960.58 ps=960.58
 
 * Low-threshold mirror, so the diode side of the pair sits near the second-stage gate
 XM3   d    d    s3   vss  sky130_fd_pr__nfet_01v8_lvt W=150 L=2 ad=43.5 as=43.5 pd=300.58 ps=300.58
@@ -44,14 +45,38 @@ XM6   out  ib   vdd  vdd  sky130_fd_pr__pfet_01v8 W=10  L=4   ad=2.9   as=2.9   
 XCC   x    out  sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * ------------------------------------------------------------------------------
+*  Preset compensation
+* ------------------------------------------------------------------------------
+
+* The preset closes a unity loop with inn's 19 pF on the output. The pair
+* and mirror keep their run currents, because the offset stored by the
+* auto-zero must be the one of the run, so the loop is slowed by a 29 pF
+* Miller capacitor and its second pole is raised by a second-stage copy of
+* 14 units at the run density, which leaves x where it runs. Out of preset,
+* XCE has both plates on out and the copy is cut off.
+XCE   xe   out  sky130_fd_pr__cap_mim_m3_1 W=120 L=120
+XSE   x    pre  xe   vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSFN  xe   preb out  vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSFP  xe   pre  out  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XM5B  ob   x    vss  vss sky130_fd_pr__nfet_01v8 W=56  L=8   ad=16.24 as=16.24 pd=112.58 ps=112.58
+XSB   out  pre  ob   vss sky130_fd_pr__nfet_01v8 W=2   L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6B  out  g6b  vdd  vdd sky130_fd_pr__pfet_01v8 W=140 L=4   ad=40.6  as=40.6  pd=280.58 ps=280.58
+XS6G  g6b  preb ib   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS6U  g6b  pre  vdd  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
 *  Wire and bottom-plate loads
 * ------------------------------------------------------------------------------
 
 Cw_tail  tail vss 40f
 Cw_x     x    vss 10f
 Cw_d     d    vss 10f
-Cw_out   out  vss 250f
+Cw_out   out  vss 700f
 Cw_inp   inp  vss 20f
 Cw_inn   inn  vss 20f
+Cw_xe    xe   vss 60f
+Cw_ob    ob   vss 10f
+Cw_g6b   g6b  vss 5f
 
 .ends posta_lna_ota

@@ -96,7 +96,7 @@ def tone_spike(folder):
 
 
 def sweep_spike(folder):
-    edges, samples, (source,), _ = sampled(folder, "tran.txt", 3, 5e-3)
+    edges, samples, (source,), _ = sampled(folder, "tran.txt", 3, 7.7e-3)
     ones = np.ones(MULTITONE_HZ.size)
     out = measure.multitone_gains(edges, samples, MULTITONE_HZ, ones)
     into = measure.multitone_gains(edges, source, MULTITONE_HZ, ones)
@@ -136,9 +136,9 @@ def channel_modes(folder):
 
 def field_hot(folder):
     frequency = float(os.environ.get("SIGNOFF_FIELD_HZ", "10"))
-    time, (lna, vcm_lna, out, vcm, source) = measure.read_wrdata(folder / "levels.txt", 5)
+    time, (lna, out, vcm, source) = measure.read_wrdata(folder / "levels.txt", 4)
     window = time >= time[-1] - 0.2
-    t, relative = time[window], (lna - vcm_lna)[window]
+    t, relative = time[window], (lna - vcm)[window]
     offset, amplitudes = measure.harmonic_fit(t, relative, frequency, 1)
     emit("lna_shift_mv", 1e3 * offset)
     emit("lna_peak_mv", 1e3 * abs(amplitudes[0]))
@@ -148,11 +148,23 @@ def field_hot(folder):
     emit("field_thd_pct", measure.thd_percent(t, (out - vcm)[window], frequency, 5))
 
 
+def lna_swing(folder):
+    frequency = float(os.environ.get("SIGNOFF_TONE_HZ", "500"))
+    time, (lna, vcm, _) = measure.read_wrdata(folder / "swing.txt", 3)
+    window = time >= time[-1] - 8 / frequency
+    t, relative = time[window], (lna - vcm)[window]
+    offset, amplitudes = measure.harmonic_fit(t, relative, frequency, 1)
+    emit("swing_peak_mv", 1e3 * abs(amplitudes[0]))
+    emit("swing_shift_mv", 1e3 * offset)
+    emit("swing_thd_pct", measure.thd_percent(t, relative, frequency))
+
+
 BENCHES = {
     "field_hot": field_hot,
+    "lna_swing": lna_swing,
     "ac_field": ac_field,
     "ac_spike": ac_spike,
-    "stab_lna": lambda folder: stability(folder, ["main", "rst"]),
+    "stab_lna": lambda folder: stability(folder, ["main", "rst", "pre"]),
     "stab_bpf": lambda folder: stability(folder, ["spike", "field"]),
     "stab_buf": lambda folder: stability(folder, ["main"]),
     "tone_spike": tone_spike,

@@ -31,14 +31,16 @@ I_SECOND   = 1e-6                     # A
 C_LOAD     = 12e-12                   # F, band stage and wiring
 F_CLOSED   = 20e3                     # Hz, closed-loop pole aimed at
 
-# Headroom at the slow cold corner, 1.62 V
+# Headroom at the slow cold corner, 1.62 V, with the inputs at vdd/2
+PAIR_FLAVOR           = "pfet_01v8_lvt"
 VDD_LOW               = 1.62              # V
-V_HEADROOM            = 0.25              # V, tail drop set by the vcm_lna replica
+V_COMMON              = VDD_LOW / 2       # V, LNA inputs and output level
+V_TAIL_DROP           = 0.20              # V, tail Vdsat and margin below vdd
 RES_SPREAD            = 1.15              # high-resistance corner on kit poly
 MARGIN                = 0.05              # V, Vds - Vdsat on every saturated device
 V_SECOND_GATE         = 0.60              # V, second-stage gate, lowest over the corners
 V_SECOND_GATE_TYPICAL = 0.64              # V, second-stage gate at tt
-OFFSET_MAX            = 0.2e-3            # V, systematic offset from unequal pair drains
+OFFSET_MAX            = 0.6e-3            # V, systematic offset from unequal pair drains, lvt gain
 DRAIN_SPREAD          = 0.05              # V, drain mismatch left over the corners
 MIRROR_FLAVORS        = ("nfet_01v8", "nfet_01v8_lvt")
 
@@ -238,8 +240,11 @@ def predict(pair, mirror, temp_c, gm_second):
 # ------------------------------------------------------------------------------
 
 def degeneration(pair_cold, mirror_vgs_cold, mirror_vdsat):
-    """Largest source-degeneration drop that keeps the pair and mirror saturated."""
-    source = VDD_LOW - V_HEADROOM * RES_SPREAD
+    """Largest source-degeneration drop that keeps the pair and mirror saturated,
+    or zero when the pair's source leaves the tail no room."""
+    source = V_COMMON + pair_cold["vgs"]
+    if source > VDD_LOW - V_TAIL_DROP:
+        return 0.0
     drain_max = source - pair_cold["vdsat"] - MARGIN
     limit_pair = (drain_max - mirror_vgs_cold) / RES_SPREAD
     limit_mirror = (V_SECOND_GATE - mirror_vdsat - MARGIN) / RES_SPREAD
@@ -248,8 +253,8 @@ def degeneration(pair_cold, mirror_vgs_cold, mirror_vdsat):
 
 def size(directory, corner="tt"):
     temp_c = CORNERS[corner]["temp"]
-    pfet = DeviceTable.open(directory, "pfet_01v8", corner)
-    pfet_cold = DeviceTable.open(directory, "pfet_01v8", "ss_cold")
+    pfet = DeviceTable.open(directory, PAIR_FLAVOR, corner)
+    pfet_cold = DeviceTable.open(directory, PAIR_FLAVOR, "ss_cold")
     gm_second = 12.0 * I_SECOND
 
     best = None
@@ -261,7 +266,8 @@ def size(directory, corner="tt"):
                 continue
             try:
                 pair = pair_candidate(pfet, pair_length, density)
-                pair_cold = {"vdsat": pfet_cold.at_density(pair_length, density, "vdsat")}
+                pair_cold = {"vdsat": pfet_cold.at_density(pair_length, density, "vdsat"),
+                             "vgs": pfet_cold.at_density(pair_length, density, "vgs")}
                 gain = pfet.at_density(pair_length, density, "gm_gds")
             except TableError:
                 continue
@@ -304,7 +310,7 @@ def size(directory, corner="tt"):
 
 def report(pair, mirror, result, corner):
     print(f"LNA closed-form sizing at {corner}")
-    print(f"  pair    pfet_01v8  W {pair.width:8.1f} um  L {pair.length:4.1f} um  "
+    print(f"  pair    {PAIR_FLAVOR} W {pair.width:8.1f} um  L {pair.length:4.1f} um  "
           f"gm {pair.gm * 1e6:6.2f} uS  gm/ID {pair.gm / (I_TAIL / 2):5.1f}  Cgg {pair.cgg * 1e12:5.2f} pF")
     print(f"  mirror  {mirror.flavor:13s} W {mirror.width:8.1f} um  L {mirror.length:4.1f} um  "
           f"gm {mirror.gm * 1e6:6.2f} uS  Rs {mirror.resistance / 1e3:6.0f} kohm  "

@@ -20,6 +20,7 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech
 
 DEVICES = {
     "pfet_01v8":     {"model": "sky130_fd_pr__pfet_01v8",     "polarity": -1},
+    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": -1},
     "nfet_01v8":     {"model": "sky130_fd_pr__nfet_01v8",     "polarity": 1},
     "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": 1},
 }

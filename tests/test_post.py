@@ -75,6 +75,32 @@ def test_sweep_spike_corner(folder, capsys):
     assert result["f_low_hz"] == pytest.approx(280.0, rel=0.03)
 
 
+def test_lna_swing_peak_and_thd(folder, capsys):
+    time = np.arange(0, 21.2e-3, 2e-6)
+    vcm = np.full_like(time, 0.81)
+    tone = 0.5 * np.sin(2 * np.pi * 500 * time)
+    lna = vcm + 0.02 + tone + 0.004 * np.sin(2 * np.pi * 1500 * time) - 0.003 * np.cos(2 * np.pi * 1000 * time)
+    write_columns(folder / "swing.txt", time, [lna, vcm, 5.2e-3 * np.sin(2 * np.pi * 500 * time)])
+    assert post.main(["post", "lna_swing"]) == 0
+    result = figures(capsys)
+    assert result["swing_peak_mv"] == pytest.approx(500.0, rel=1e-3)
+    assert result["swing_shift_mv"] == pytest.approx(20.0, abs=0.1)
+    assert result["swing_thd_pct"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_lna_swing_clipped_top_reads_high(folder, capsys):
+    time = np.arange(0, 21.2e-3, 2e-6)
+    vcm = np.full_like(time, 0.81)
+    lna = vcm + np.minimum(0.5 * np.sin(2 * np.pi * 500 * time), 0.35)
+    write_columns(folder / "swing.txt", time, [lna, vcm, np.zeros_like(time)])
+    assert post.main(["post", "lna_swing"]) == 0
+    assert figures(capsys)["swing_thd_pct"] > 3
+
+
+def test_lna_swing_missing_file_fails(folder):
+    assert post.main(["post", "lna_swing"]) == 1
+
+
 def test_missing_file_fails(folder, capsys):
     assert post.main(["post", "tone_spike"]) == 1
 

@@ -8,7 +8,7 @@
 
 .include benches/parts/bench_parts.sp
 .include benches/parts/posta.sp
-.param inject_voltage=1 spike=1 lna_reset=0
+.param inject_voltage=1 spike=1 lna_reset=0 lna_preset=0
 
 Vdd  vdd  0 {vdd}
 Vdds vdds 0 {vdd}
@@ -21,13 +21,15 @@ XCK  clk 0 bench_clock_high
 Vmode mode_drive 0 {vdd*spike}
 Vrstl rstl_drive 0 {vdd*lna_reset}
 Vrstb rstb_drive 0 0
+Vpre  pre_drive  0 {vdd*lna_preset}
 Rmode mode_drive mode    1k
 Rrstl rstl_drive rst_lna 1k
 Rrstb rstb_drive rst_bpf 1k
+Rpre  pre_drive  rst_pre 1k
 
-XBIAS ibias ib_lna ib_buf tail_s tail_f vcm_lna vrst vdd 0 posta_bias
-XCLK  clk mode rst_lna rst_bpf vrst ph1 ph1b ph2 ph2b m mb rb rbb es esb rstg vdd 0
-+     posta_clkgen
+XBIAS ibias ib_lna ib_buf tail_s tail_f vcm vrst vdd 0 posta_bias
+XCLK  clk mode rst_lna rst_bpf rst_pre vrst ph1 ph1b ph2 ph2b m mb rb rbb es esb rstg
++     pre preb vdd 0 posta_clkgen
 XSAM  vout clk held vdds 0 bench_sampler
 
 * core wire loads

@@ -13,10 +13,12 @@ XCK   clk 0 bench_clock
 Vmode mode_drive 0 PWL(0 0 100u {vdd})
 Vrstl rstl_drive 0 PWL(0 0 100u {vdd} 3.3m {vdd} 3.30001m 0)
 Vrstb rstb_drive 0 PWL(0 0 100u {vdd} 3.3m {vdd} 3.30001m 0)
+Vpre  pre_drive  0 PWL(0 0 100u {vdd} 1.7m {vdd} 1.70001m 0)
 Rmode mode_drive mode    1k
 Rrstl rstl_drive rst_lna 1k
 Rrstb rstb_drive rst_bpf 1k
-XDUT  vin 0 vout mode rst_lna rst_bpf clk ibias vcm vdd 0 posta_core
+Rpre  pre_drive  rst_pre 1k
+XDUT  vin 0 vout mode rst_lna rst_bpf rst_pre clk ibias vcm vdd 0 posta_core
 
 .control
 set num_threads=1
