@@ -41,7 +41,6 @@ def snap(value):
 class Canvas:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.pins = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -81,18 +80,16 @@ class Canvas:
         number, texttype = LABELS[layer]
         self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number,
                                   texttype=texttype))
-        self.pins[net] = (layer, x, y)
 
     def licon_column(self, x0, y0, x1, y1):
         self.cuts("licon", 0.17, 0.17, x0, y0, x1, y1)
 
-    def contact_strip(self, x0, y0, x1, y1, metal=True):
-        """Licon column on diffusion or tap, li over it, mcon and met1."""
+    def contact_strip(self, x0, y0, x1, y1):
+        """Licon column on diffusion, li over it, mcon and met1."""
         self.licon_column(x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
         self.rect("li", x0 + 0.06, y0 - 0.02, x1 - 0.06, y1 + 0.02)
-        if metal:
-            self.cuts("mcon", 0.17, 0.19, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
-            self.rect("m1", x0 - 0.005, y0, x1 + 0.005, y1)
+        self.cuts("mcon", 0.17, 0.19, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+        self.rect("m1", x0 - 0.005, y0, x1 + 0.005, y1)
 
 
 # ------------------------------------------------------------------------------
@@ -145,7 +142,7 @@ def mos_island(cv, x0, y0, kind, w, l, gates, strips):
     return width, strip_pins, gate_pins
 
 
-def tap_ring(cv, x0, y0, x1, y1, kind, net_strip=True):
+def tap_ring(cv, x0, y0, x1, y1, kind):
     """Body tap around a row: met1 columns at both ends, li strips below and above."""
     implant = "nsdm" if kind == "n" else "psdm"
     for ax0, ay0, ax1, ay1 in ((x0, y0, x0 + STRIP, y1), (x1 - STRIP, y0, x1, y1),
@@ -208,7 +205,6 @@ class Row:
         for net, x in self.gates:
             key = net + "@top" if net + "@top" in self.buses else net
             drop(cv, x, self.y1 + 0.3, self.buses[key])
-        self.bottom = y0 - BELOW - (len(below) - 0.5) * BUS_PITCH
         self.top = self.y1 + ABOVE + (len(above) - 0.5) * BUS_PITCH
 
     def bus_list(self):
