@@ -29,8 +29,9 @@ XM4   x    d    s4   vss  sky130_fd_pr__nfet_01v8_lvt W=150 L=2 ad=43.5 as=43.5 
 * The 0.29 V drop holds the mirror's Gm near 0.14 gm1. It also puts the diode
 * at the second-stage gate, so both pair drains match and the offset that the
 * feedback network multiplies at DC stays small.
-* Each is eight 0.5 um segments in series, 190 kOhm as 0.35/195 was. Magic
-* extracts the 0.35 um width as a behavioural model with no thermal noise.
+* Each is eight 0.5 um segments in series, 190 kOhm, matched as drawn. The
+* 0.35 um width is avoided because Magic extracts it as a behavioural model
+* that makes no thermal noise.
 XR3A s3   r3a  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
 XR3B r3a  r3b  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
 XR3C r3b  r3c  vss  sky130_fd_pr__res_high_po W=0.5 L=35.45
