@@ -4,8 +4,8 @@
 
 * The LNA behind the electrode, loaded by the band stage. From the operating
 * point the preset holds for 32 cycles and the weak reset for 32 more, then
-* a 500 Hz tone of 5.2 mV peak drives the LNA output past 0.5 V peak.
-.param tone_peak=5.2m tone_hz=500 t_run=3.2m
+* a 500 Hz tone of 5.3 mV peak drives the LNA output past 0.5 V peak.
+.param tone_peak=5.3m tone_hz=500 t_run=3.2m
 Vdd   vdd        0 {vdd}
 XIB   ibias vdd bench_bias
 XVCM  vcm vdd 0 bench_vcm

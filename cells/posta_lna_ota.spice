@@ -50,11 +50,11 @@ XCC   x    out  sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * The preset closes a unity loop with inn's 19 pF on the output. The pair
 * and mirror keep their run currents, because the offset stored by the
-* auto-zero must be the one of the run, so the loop is slowed by a 29 pF
+* auto-zero must be the one of the run, so the loop is slowed by a 20 pF
 * Miller capacitor and its second pole is raised by a second-stage copy of
 * 14 units at the run density, which leaves x where it runs. Out of preset,
 * XCE has both plates on out and the copy is cut off.
-XCE   xe   out  sky130_fd_pr__cap_mim_m3_1 W=120 L=120
+XCE   xe   out  sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 XSE   x    pre  xe   vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSFN  xe   preb out  vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSFP  xe   pre  out  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,7 +62,7 @@ XSFP  xe   pre  out  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XM5B  ob   x    vss  vss sky130_fd_pr__nfet_01v8 W=56  L=8   ad=16.24 as=16.24 pd=112.58 ps=112.58
 XSB   out  pre  ob   vss sky130_fd_pr__nfet_01v8 W=2   L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6B  out  g6b  vdd  vdd sky130_fd_pr__pfet_01v8 W=140 L=4   ad=40.6  as=40.6  pd=280.58 ps=280.58
-XS6G  g6b  preb ib   vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS6G  g6b  pre  ib   vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS6U  g6b  pre  vdd  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
