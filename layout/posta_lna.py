@@ -98,6 +98,7 @@ class Canvas:
 
 STRIP = 0.29
 ISLAND_GAP = 0.5
+LVT_GAP = 1.0
 TAP_GAP = 0.45
 BUS_W = 0.4
 BUS_PITCH = 0.9
@@ -126,7 +127,7 @@ def mos_island(cv, x0, y0, kind, w, l, gates, strips):
             cv.rect("li", gx, top + 0.235, gx + l, top + 0.405)
             cv.cuts("mcon", 0.17, 0.19, gx + 0.08, top + 0.235, gx + l - 0.08, top + 0.405)
             cv.rect("m1", gx, top + 0.205, gx + l, top + 0.435)
-        gate_pins.append((net, gx + l / 2))
+        gate_pins.append((net, gx + l / 2, top))
 
     # gates too short for their own contact share one poly bar
     if l < 0.33:
@@ -137,7 +138,7 @@ def mos_island(cv, x0, y0, kind, w, l, gates, strips):
         cv.rect("li", bx0, top + 0.235, bx1, top + 0.405)
         cv.cuts("mcon", 0.17, 0.19, bx0 + 0.08, top + 0.235, bx1 - 0.08, top + 0.405)
         cv.rect("m1", bx0, top + 0.205, bx1, top + 0.435)
-        gate_pins = [(gates[0], (bx0 + bx1) / 2)]
+        gate_pins = [(gates[0], (bx0 + bx1) / 2, top)]
     cv.rect("npc", x0 + STRIP - 0.2, top + 0.135, x0 + width - STRIP + 0.2, top + 0.505)
     return width, strip_pins, gate_pins
 
@@ -171,21 +172,29 @@ class Row:
                  below=None, above=None):
         self.strips, self.gates = [], []
         x = x0 + STRIP + TAP_GAP
+        top = y0
         for island in islands:
             gates, strips = island[:2]
-            length = island[2] if len(island) > 2 else l
-            width, strip_pins, gate_pins = mos_island(cv, x, y0, kind, w, length, gates, strips)
+            own = island[2] if len(island) > 2 else {}
+            lvt = own.get("lvt", kind.endswith("lvt"))
+            if lvt and not kind.endswith("lvt"):
+                x += LVT_GAP - ISLAND_GAP
+            iw = own.get("w", w)
+            width, strip_pins, gate_pins = mos_island(cv, x, y0, kind, iw, own.get("l", l),
+                                                      gates, strips)
+            if lvt and not kind.endswith("lvt"):
+                cv.rect("lvtn", x - 0.18, y0 - 0.18, x + width + 0.18, y0 + iw + 0.18)
             self.strips += strip_pins
             self.gates += gate_pins
+            top = max(top, y0 + iw)
             x += width + ISLAND_GAP
         x_end = x - ISLAND_GAP
         implant = "psdm" if kind.startswith("p") else "nsdm"
-        cv.rect(implant, x0 + STRIP + TAP_GAP - 0.125, y0 - 0.125, x_end + 0.125, y0 + w + 0.125)
+        cv.rect(implant, x0 + STRIP + TAP_GAP - 0.125, y0 - 0.125, x_end + 0.125, top + 0.125)
         if kind.endswith("lvt"):
-            cv.rect("lvtn", x0 + STRIP + TAP_GAP - 0.18, y0 - 0.18, x_end + 0.18,
-                    y0 + w + 0.18)
+            cv.rect("lvtn", x0 + STRIP + TAP_GAP - 0.18, y0 - 0.18, x_end + 0.18, top + 0.18)
         self.x0, self.x1 = x0, x_end + TAP_GAP + STRIP
-        self.y0, self.y1 = y0, y0 + w
+        self.y0, self.y1 = y0, top
         ring = (x0, y0 - 0.45 - STRIP, self.x1, self.y1 + 0.8 + STRIP)
         tap_ring(cv, *ring, "n" if kind.startswith("p") else "p")
         self.strips.insert(0, (body, x0 + STRIP / 2))
@@ -193,7 +202,7 @@ class Row:
         if well:
             cv.rect("nwell", ring[0] - 0.3, ring[1] - 0.3, ring[2] + 0.3, ring[3] + 0.3)
         below = below or unique(net for net, _ in self.strips)
-        above = above or unique(net for net, _ in self.gates)
+        above = above or unique(net for net, _, _ in self.gates)
         self.buses = {}
         for k, net in enumerate(below):
             self.buses[net] = y0 - BELOW - k * BUS_PITCH
@@ -202,9 +211,9 @@ class Row:
             self.buses[net + "@top"] = self.y1 + ABOVE + k * BUS_PITCH
         for net, x in self.strips:
             drop(cv, x, y0 + 0.1, self.buses[net])
-        for net, x in self.gates:
+        for net, x, gate_top in self.gates:
             key = net + "@top" if net + "@top" in self.buses else net
-            drop(cv, x, self.y1 + 0.3, self.buses[key])
+            drop(cv, x, gate_top + 0.3, self.buses[key])
         self.top = self.y1 + ABOVE + (len(above) - 0.5) * BUS_PITCH
 
     def bus_list(self):
@@ -367,7 +376,7 @@ OTA = {
     "pswitch_short": {"kind": "p", "w": 1, "l": 0.15},
     "degeneration":  {"width": 0.5, "body": 35.45, "segments": 8},
     "cc": 31.5,
-    "ce": 120,
+    "ce": 100,
 }
 GAP = 1.5
 
@@ -427,12 +436,13 @@ def draw_ota(params):
         stack.buses.append((net, y, 0.0, max(xs) + 0.3))
     stack.top = highest
 
-    # preset switches XSE, XSFN and XSB (two fingers)
+    # preset switches XSE, XSFN, XSB (two fingers) and XS6G
     sw = params["nswitch"]
     stack.row(sw["kind"], sw["w"], sw["l"],
               [(["pre"], ["x", "xe"]), (["preb"], ["xe", "out"]),
-               (["pre", "pre"], ["out", "ob", "out"])],
-              "vss", ["vss", "x", "xe", "out", "ob"], ["pre", "preb"])
+               (["pre", "pre"], ["out", "ob", "out"]),
+               (["pre"], ["g6b", "ib"], {"w": 0.42, "l": 0.5})],
+              "vss", ["vss", "x", "xe", "out", "ob", "g6b", "ib"], ["pre", "preb"])
 
     # preset second-stage sink XM5B, dummies at both ends
     sec = params["second_preset"]
@@ -479,11 +489,10 @@ def draw_ota(params):
         stack.row(pair["kind"], pair["w"], pair["l"], [(gates, strips)], "tail",
                   ["tail", "x", "d"], ["inp", "inn", "tail"], well=True)
 
-    # preset gate switches XS6G and XS6U, and XSFP
+    # preset gate pull-up XS6U, and XSFP
     sw = params["pswitch"]
-    stack.row(sw["kind"], sw["w"], sw["l"],
-              [(["preb"], ["g6b", "ib"]), (["pre"], ["g6b", "vdd"])],
-              "vdd", ["vdd", "g6b", "ib"], ["pre", "preb"], well=True)
+    stack.row(sw["kind"], sw["w"], sw["l"], [(["pre"], ["g6b", "vdd"])],
+              "vdd", ["vdd", "g6b"], ["pre"], well=True)
     sw = params["pswitch_short"]
     stack.row(sw["kind"], sw["w"], sw["l"], [(["pre"], ["xe", "out"])],
               "vdd", ["vdd", "xe", "out"], ["pre"], well=True)
@@ -515,6 +524,8 @@ def draw_ota(params):
 #  posta_lna_fb
 # ------------------------------------------------------------------------------
 
+PRESET = {"w": 1, "l": 0.15, "lvt": True}
+
 FB = {
     "unit": 8.5,
     "pitch": 11.0,
@@ -524,7 +535,7 @@ FB = {
         # weak reset XSN and XSP, strong preset XQN and XQP, one isolated p-well
         {"kind": "n", "w": 0.42, "l": 8, "body": "vcm_lna", "well": "iso",
          "islands": [(["rstg"], ["inn", "out"]), (["rstg"], ["inp", "vcm_lna"]),
-                     (["pre"], ["inn", "out"], 0.5), (["pre"], ["inp", "vcm_lna"], 0.5)]},
+                     (["pre"], ["inn", "out"], PRESET), (["pre"], ["inp", "vcm_lna"], PRESET)]},
         # pseudo-resistor pairs XPN, XPP, XPV
         {"kind": "p", "w": 0.42, "l": 0.4, "body": "vcm_lna", "well": "n",
          "islands": [(["gn", "gn"], ["inn", "gn", "out"])]},
