@@ -52,7 +52,9 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(args.out, 1400, 700)
+    box = top.dbbox()
+    height = 700
+    view.save_image(args.out, int(height * box.width() / box.height()) + 20, height)
 
 
 if __name__ == "__main__":
