@@ -28,7 +28,7 @@ XSN   inn  rstg out  vcm_lna sky130_fd_pr__nfet_01v8 W=0.42 L=8   ad=0.12 as=0.1
 * Preset, inn to out so that the OTA auto-zeroes, same isolated p-well. Low
 * threshold, because vdd/2 of gate drive turns a plain nfet on only weakly at
 * ss_cold.
-XQN   inn  pre  out  vcm_lna sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQN   inn  pre  out  vcm_lna sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 *  Reference side
@@ -44,7 +44,7 @@ XPP1  inp  gp   gp   vcm_lna sky130_fd_pr__pfet_01v8 W=0.42 L=0.4 ad=0.12 as=0.1
 XPP2  vcm_lna gp gp   vcm_lna sky130_fd_pr__pfet_01v8 W=0.42 L=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 XSP   inp  rstg vcm_lna vcm_lna sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XQP   inp  pre  vcm_lna vcm_lna sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQP   inp  pre  vcm_lna vcm_lna sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 *  Electrode DC path

@@ -50,11 +50,11 @@ XCC   x    out  sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * The preset closes a unity loop with inn's 19 pF on the output. The pair
 * and mirror keep their run currents, because the offset stored by the
-* auto-zero must be the one of the run, so the loop is slowed by a 20 pF
+* auto-zero must be the one of the run, so the loop is slowed by a 26 pF
 * Miller capacitor and its second pole is raised by a second-stage copy of
 * 14 units at the run density, which leaves x where it runs. Out of preset,
 * XCE has both plates on out and the copy is cut off.
-XCE   xe   out  sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCE   xe   out  sky130_fd_pr__cap_mim_m3_1 W=115 L=115
 XSE   x    pre  xe   vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSFN  xe   preb out  vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSFP  xe   pre  out  vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
