@@ -376,7 +376,7 @@ OTA = {
     "pswitch_short": {"kind": "p", "w": 1, "l": 0.15},
     "degeneration":  {"width": 0.5, "body": 35.45, "segments": 8},
     "cc": 31.5,
-    "ce": 100,
+    "ce": 115,
 }
 GAP = 1.5
 
@@ -524,7 +524,7 @@ def draw_ota(params):
 #  posta_lna_fb
 # ------------------------------------------------------------------------------
 
-PRESET = {"w": 1, "l": 0.15, "lvt": True}
+PRESET = {"w": 0.42, "l": 0.15, "lvt": True}
 
 FB = {
     "unit": 8.5,
