@@ -39,6 +39,30 @@ The kit's p-well to deep n-well diode (``diode_pw2dn``) on the reset switches' i
 stopped the operating point converging at ff_hot. The diode joins vcm_lna and vdd, which are both
 low-impedance nodes, so it is left out of the schematic and the n-well diodes stay in.
 
+1.6 Preset at a reduced tail stores the wrong offset
+----------------------------------------------------
+The first preset cut the LNA tail to 190 nA to slow its unity loop. At that current the pair drains
+no longer sit at the second-stage gate, and the stored offset was 9.27 mV against −0.08 mV in the
+run (operating points at tt). At release the loop multiplies the difference by 127, and the weak
+switches can move only about 42 fC in the settle phase. The preset now keeps the run bias in the
+pair, mirror and second stage, and a switched 26 pF Miller capacitor with a second-stage copy at the
+run density sets its margin (stab_lna, pm_pre_deg).
+
+1.7 Preset loop in a limit cycle at ss_cold
+-------------------------------------------
+With plain nfet preset switches (0.42/0.5) the 0.81 V of gate drive left tens of kilohms in series
+with inn's 19 pF, and the pfet pass switch of the second-stage copy could not pass its 0.46 V bias
+gate, so the copy stayed off. The preset loop oscillated at about 42 kHz between 0.65 V and 1.1 V,
+and the LNA output sat at the top rail (1.59 V) after the sequence (lna_rail at ss_cold). The preset
+switches are now nfet_01v8_lvt and the copy's gate switch is an nfet, and the output settles within
+0.2 ms of the supply ramp.
+
+1.8 Operating point with wide preset switches
+---------------------------------------------
+nfet_01v8_lvt preset switches of W 1 µm stopped the operating point converging at ss_cold, so
+ngspice fell back to a transient one that left the LNA inputs 57 mV from vcm (ac_field). Switches of
+W 0.42 µm, L 0.15 µm converge at every corner.
+
 2. Band-setting stage
 =====================
 

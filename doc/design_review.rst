@@ -52,8 +52,8 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        1.62 V and 70 °C.
      - Serious
      - Degenerated lvt mirror (196 kΩ res_high_po) at an effective gm3/gm1 of 0.14, plain long-channel
-       tail, vcm_lna from a replica of the pair and tail, second-stage Vdsat ≤ 0.14 V. The sizing
-       script quotes the ratio missed.
+       tail, second-stage Vdsat ≤ 0.14 V. The pair is now pfet_01v8_lvt with its inputs at vcm (R22).
+       The sizing script quotes the ratio missed.
      - make oppoint: smallest LNA margin 0.125 V (tail, ff at 1.62 V, 70 °C), 0.185 V at ss_cold.
        stab_lna prints the open-loop gain as a0_rst_db (loop gain with the reset on at 0.1 µHz): 98.0
        dB to 99.6 dB. gain_spike and gain_field at ss_hot: 59.81 dB and 39.71 dB.
@@ -134,8 +134,8 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - Serious
      - Already handled: every LNA pseudo-resistor well sits on vcm_lna or vrefel, and the band stage's
        on vcm or out. The kit's well diodes are added to the LNA network.
-     - Rows dc_lna_inn/inp as in R1. The n-well diodes (diode_ps2dn estimates) are in posta_lna_fb. The
-       p-well to deep n-well diode is left out (doc/design_notes.rst, 1.5).
+     - Rows dc_lna_inn/inp as in R1. The n-well diodes (diode_ps2dn estimates) are in posta_lna (R25).
+       The p-well to deep n-well diode is left out (doc/design_notes.rst, 1.5).
    * - R14
      - An LNA reset released at a field peak leaves its output off-centre by up to 0.25 V for R·Cf,
        which is minutes at cold corners, so half of each cycle clips.
@@ -146,6 +146,65 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - Records c3_*: release at the positive peak centres the output 242 mV high (THD 0.53%, ss_cold);
        release at the negative peak clips (THD 4.0% at ss_cold, 3.6% at ff_hot). Listed as
        lna_reset_field in signoff/pending.
+   * - R15
+     - Each LNA input (about 19 pF) reaches vcm only through a 1 GΩ switch that carries at most
+       26 pA, so after a supply ramp the inputs are still tens of millivolts short when the reset ends.
+     - Serious
+     - A preset phase of 32 cycles after the ramp closes inn to the output and inp to vcm through
+       low-threshold switches, then 32 cycles of the weak reset settle the switches' charge. The
+       preset loop keeps the run bias and has its own compensation (a switched 26 pF Miller
+       capacitor and a second-stage copy of 14 units).
+     - Row lna_center_mc (lna_reset, 30 samples at tt and ss_cold, ≤ 50 mV): 1.67 mV worst (tt,
+       sample 17). Row pm_lna_preset (≥ 45°): 61.6° worst (ss_hot). pm_lna_reset 78.8°, lna_release
+       0.78 mV (ff_hot), startup 5.0 ms to 5.3 ms, all met.
+   * - R16
+     - The output-side diffusion of the LNA pseudo-resistor sits in an n-well on vcm_lna, a 250 nA
+       replica. With the output at the top rail it forward-biases and lifts vcm_lna, and the LNA
+       stays pinned.
+     - Serious
+     - Every LNA well and the reset-gate level sit on the mid-rail reference vcm, which the bench
+       drives through 1 kΩ. A forward-biased output junction carries at most the 1 µA of the
+       second-stage source at the top, and the p-well junction clamps the output 0.7 V below vcm at
+       the bottom, so vcm moves by about a millivolt.
+     - Rows lna_rail_high and lna_rail_low (lna_rail, ≤ 50 mV at every corner): 1.13 mV and 1.19 mV
+       worst (ff_hot). The output reaches 1.47 V to 1.79 V at the top and 0.04 V to 0.28 V at the
+       bottom before the sequence.
+   * - R17
+     - At fs, 1.62 V, 70 °C with res and cap low, f_low_field is 5.28 Hz, because each 0.42/0.4 pfet
+       pseudo-resistor device shows 10.5 pS.
+     - Serious
+     - Open. The cause is the pfet threshold itself. At 70 °C one device shows 9.2 pS at fs, 1.2 pS
+       at ff, 0.21 pS at ss and 0.01 pS at sf, and longer channels keep that spread (0.11 pS to
+       0.0002 pS at L 0.8 µm). Each diffusion on inn conducts about 2 pS at 70 °C, so a weaker
+       feedback path multiplies the OTA offset at the output. L 0.45 µm gives 2.13 Hz at the fs
+       crossing with the output 244 mV off at sf, 70 °C, and L 0.5 µm gives 0.96 Hz with the output
+       285 mV off at ss_hot. A pseudo-resistor biased from a replica of its own threshold is needed.
+     - Crossing run of ac_field (section 5): f_low_field 5.41 Hz at fs, 1.62 V, 70 °C, res and cap
+       low. Listed as lna_pseudo_skew in signoff/pending.
+   * - R20
+     - A preset that straps both LNA inputs to vcm leaves the OTA open loop, so its offset rails the
+       output and Cf keeps a charge that the weak phase cannot remove.
+     - Serious
+     - The preset is an auto-zero: inp to vcm and inn to the output. No path holds the output at vcm.
+     - lna_reset prints the output's distance from vcm at the end of the preset: 1.55 mV worst over
+       60 samples. Rows as in R15.
+   * - R22
+     - vcm_lna is 0.49 V at ss_cold, so the LNA output falls only 0.30 V before its floor, while a
+       field potential stored at a reset needs ±0.5 V.
+     - Serious
+     - The swing route: a pfet_01v8_lvt pair (480/2, sized by posta/sizing.py from fresh tables)
+       whose inputs rest at vcm (vdd/2). Its |VGS| of 0.1 V to 0.55 V leaves the tail at least
+       0.28 V, where a replica of the pair would move vcm_lna by the same 0.45 V.
+     - Rows lna_swing_peak and lna_swing_thd (lna_swing at ss_cold and ss_hot): 509.7 mV with 0.53%
+       THD at ss_hot and 512.5 mV with 0.02% at ss_cold. noise_spike 3.39 µVrms and noise_field
+       2.09 µVrms worst, power 13.6 µW at tt.
+   * - R25
+     - The diode_ps2dn well estimates in posta_lna_fb are not extracted by Magic, so LVS of the drawn
+       leaf fails on four devices.
+     - Minor
+     - The four estimates are in the parent posta_lna, sized from estimated well areas until the
+       drawn areas are known.
+     - LVS of posta_lna_fb is not run yet (the leaf is not drawn).
 
 4. Records of section 3
 =======================

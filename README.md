@@ -12,18 +12,21 @@ clock come from the chip.
 ```
  tissue ─┤200 pF├─ vin ─┬─[ LNA 40 dB ]──[ band stage 20/0 dB ]──[ buffer 0 dB ]── vout ─/ TG ─┬─ 2 pF
                  vrefel ─┘    ▲     ▲        ▲    ▲     ▲             ▲                    clk
-                            rstg  vcm_lna   mode ph1/ph2 rst_bpf     vcm
- ibias ─[ posta_bias ]─ tails, vcm_lna, vrst      clk, mode, rst_lna, rst_bpf ─[ posta_clkgen ]
+                          rstg pre  vcm     mode ph1/ph2 rst_bpf     vcm
+ ibias ─[ posta_bias ]─ tails, vrst    clk, mode, rst_lna, rst_bpf, rst_pre ─[ posta_clkgen ]
 ```
 
 The LNA is a PMOS-pair two-stage Miller OTA in capacitive feedback (Cin 16.3 pF, Cf 0.15 pF) with
-balanced PMOS pseudo-resistors and a weak reset switch of about 1 GΩ. Its pair and mirror are sized
-in closed form from the noise integrals of Kim and Kim (Noise Performance Design of CMOS
+balanced PMOS pseudo-resistors and a weak reset switch of about 1 GΩ. Its low-threshold pair rests
+at the mid-rail reference vcm, which leaves the output ±0.5 V of room at 1.62 V. After power-up a
+preset auto-zeroes the OTA through strong switches (inn to the output, inp to vcm) with a loop
+compensation of its own, and the weak reset then settles the switches' charge. Its pair and mirror
+are sized in closed form from the noise integrals of Kim and Kim (Noise Performance Design of CMOS
 Preamplifier for the Active Semiconductor Neural Probe, Sections II-B and II-C), with the device
 tables that `posta/tables.py` sweeps from the kit. The spike-range highpass is a switched-capacitor
-resistor clocked by the sampling clock, so its corner is fs·Cs/(2π·Cf2) and holds across process
-and temperature. In the field range that resistor is gated off and the pseudo-resistors set
-corners far below 1 Hz.
+resistor clocked by the sampling clock, so its corner is fs·Cs/(2π·Cf2) and holds across process and
+temperature. In the field range that resistor is gated off and the pseudo-resistors set corners below
+1 Hz at the five corners.
 
 ## 2. Results
 
@@ -88,7 +91,7 @@ Further make targets:
 
 | Target | What it does |
 |---|---|
-| `make tables` | Device tables of pfet_01v8, nfet_01v8 and nfet_01v8_lvt at the five corners, in build/tables |
+| `make tables` | Device tables of pfet_01v8, pfet_01v8_lvt, nfet_01v8 and nfet_01v8_lvt at the five corners, in build/tables |
 | `make sizing` | Closed-form LNA sizing from the tables, printing sizes and predicted noise |
 | `make oppoint` | Vds − Vdsat of every transistor at ss_cold, ss_hot, ff_hot and ff at 1.62 V, 70 °C |
 | `make records` | The recorded runs of the design review cases, in build/records |
