@@ -42,8 +42,8 @@ XBPF  lna_out vcm bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb
 Cw_lna_out lna_out 0 20f
 
 * The teraohm inputs give the operating point more than one solution, one of
-* them with the output at a rail. The first direct Newton attempt lands there
-* on the extracted core at ss_cold, so the search starts from gmin stepping.
+* them with the output at a rail. The direct Newton attempt can land there on
+* the extracted core at ss_cold, so the search starts from gmin stepping.
 .option noopiter
 
 .control
