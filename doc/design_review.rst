@@ -8,10 +8,11 @@ Posta Design Review Record
 The plan of the channel was reviewed before design work by reviewers who had no part in it. They
 worked failing cases through the plan by hand (headroom, range, stability and start-up at the worst
 corner, the reset and range-change sequences, and the CPU time of the longest run) and reported
-eleven findings, R1 to R11. A second reading of the plan and the specification later gave three
-more cases, R12 to R14. This record carries every finding with its failing case, its severity, the
-fix now in the design or the reason for none, and the test or run that covers it, with that run's
-result.
+eleven findings, R1 to R11. A second reading of the plan and the specification later gave three more
+cases, R12 to R14, and reviews of the first cut and of the revised plan gave R15 to R25, of which
+the LNA's are recorded here. This record carries every finding with its failing case, its severity,
+the fix now in the design or the reason for none, and the test or run that covers it, with that
+run's result.
 
 2. Runs
 =======
@@ -144,8 +145,11 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        low in the field range. It needs the controller, which is not built yet, and stands in
        signoff/pending.
      - Records c3_*: release at the positive peak centres the output 242 mV high (THD 0.53%, ss_cold);
-       release at the negative peak clips (THD 4.0% at ss_cold, 3.6% at ff_hot). Listed as
-       lna_reset_field in signoff/pending.
+       release at the negative peak clips (THD 4.0% at ss_cold, 3.6% at ff_hot). With the
+       low-threshold pair of R22, field_hot released at the negative peak (t_reset 75 ms) gives 0.09%
+       at ss_cold, with the LNA output 0.48 V below vcm and linear. At 70 °C the pseudo-resistors
+       conduct on the stored 0.23 V, and the THD is 3.43% (ss_hot) and 3.90% (ff_hot) at vout and
+       0.74% and 1.38% at the LNA output. Listed as lna_reset_field in signoff/pending.
    * - R15
      - Each LNA input (about 19 pF) reaches vcm only through a 1 GΩ switch that carries at most
        26 pA, so after a supply ramp the inputs are still tens of millivolts short when the reset ends.
@@ -277,3 +281,75 @@ The largest tone that passes at 1% THD at every corner lies between 350 µV and 
 500 µV spike does not yet pass (R9 stays open as a figure for the datasheet). With and without the
 sampler the held-sample THD differs by less than 0.01%, so the sampler's kick-back does not reach
 harmonics 2 to 9.
+
+5. Crossings of the LNA
+=======================
+
+ac_field and lna_reset were run once outside CI at the crossings below, all at 1.62 V, with no
+mismatch, from a configuration that adds these corners to the sign-off one. Res and cap move
+together. f_low_field misses its 2 Hz limit at fs and 70 °C (R17). No run fell back to a transient
+operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Temperature (°C)
+     - Res and cap
+     - f_low_field (Hz)
+     - gain_field (dB)
+     - LNA output from vcm after the sequence (mV)
+   * - fs
+     - 70
+     - low
+     - 5.41
+     - 38.93
+     - 1.53
+   * - fs
+     - 70
+     - high
+     - 3.98
+     - 38.99
+     - 0.24
+   * - fs
+     - 0
+     - low
+     - 0.0083
+     - 40.17
+     - 1.21
+   * - fs
+     - 0
+     - high
+     - 0.0061
+     - 39.71
+     - 0.14
+   * - sf
+     - 70
+     - low
+     - 0.177
+     - 40.16
+     - 1.12
+   * - sf
+     - 70
+     - high
+     - 0.132
+     - 39.70
+     - 0.10
+   * - sf
+     - 0
+     - low
+     - 0.0032
+     - 40.17
+     - 1.00
+   * - sf
+     - 0
+     - high
+     - 0.0025
+     - 39.71
+     - 0.03
+   * - ff
+     - 70
+     - low
+     - 0.888
+     - 40.13
+     - 1.22
