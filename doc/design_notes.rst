@@ -63,6 +63,15 @@ nfet_01v8_lvt preset switches of W 1 µm stopped the operating point converging 
 ngspice fell back to a transient one that left the LNA inputs 57 mV from vcm (ac_field). Switches of
 W 0.42 µm, L 0.15 µm converge at every corner.
 
+1.9 Series nfet in the pseudo-resistor and the ss_cold operating point
+----------------------------------------------------------------------
+An nfet gated at vcm in series with each balanced pfet pair, on the inn side, caps the feedback
+conductance at the fs corner, where the nfet is slow and the pfet fast. With W 0.42 µm and L 4 µm
+f_low_field fell to 1.63 Hz and 1.23 Hz at fs, 1.62 V, 70 °C (res and cap low and high), and ac_field
+converged at all fourteen corners and crossings. ac_spike and stab_lna at ss_cold then fell back to a
+transient operating point, as did ac_field at L 2 µm, 8 µm and 16 µm and with a balanced nfet pair.
+The pfet pair alone stays in the cells, and the skew (R17) is open.
+
 2. Band-setting stage
 =====================
 

@@ -182,7 +182,9 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        0.0002 pS at L 0.8 µm). Each diffusion on inn conducts about 2 pS at 70 °C, so a weaker
        feedback path multiplies the OTA offset at the output. L 0.45 µm gives 2.13 Hz at the fs
        crossing with the output 244 mV off at sf, 70 °C, and L 0.5 µm gives 0.96 Hz with the output
-       285 mV off at ss_hot. A pseudo-resistor biased from a replica of its own threshold is needed.
+       285 mV off at ss_hot. An nfet in series caps the conductance at fs but stops the operating
+       point converging at ss_cold (doc/design_notes.rst, 1.9). A pseudo-resistor biased from a
+       replica of its own threshold is needed.
      - Crossing run of ac_field (section 5): f_low_field 5.41 Hz at fs, 1.62 V, 70 °C, res and cap
        low. Listed as lna_pseudo_skew in signoff/pending.
    * - R20
