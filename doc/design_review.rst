@@ -44,7 +44,7 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - Serious
      - Every junction on the LNA inputs and the band stage's summing node sits at zero bias to its body
        (wells on vcm_lna or vcm). gmin is 1e-15 S in the configuration, with its reason.
-     - Rows dc_lna_inn/inp and dc_bpf_sn in both ranges (≤ 20 mV): worst 0.38 mV, met at every corner.
+     - Rows dc_lna_inn/inp and dc_bpf_sn in both ranges (≤ 20 mV): worst 0.79 mV, met at every corner.
        Records r1_*: ac_field and noise_field at ss_hot and ff_hot give the same gain, corners and
        noise at gmin 1e-15 and 1e-16 S (f_low 0.1041/0.1042 Hz and 0.7757/0.7759 Hz, noise 2.619/2.619
        and 2.422/2.422 µVrms).
@@ -55,9 +55,9 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - Degenerated lvt mirror (196 kΩ res_high_po) at an effective gm3/gm1 of 0.14, plain long-channel
        tail, second-stage Vdsat ≤ 0.14 V. The pair is now pfet_01v8_lvt with its inputs at vcm (R22).
        The sizing script quotes the ratio missed.
-     - make oppoint: smallest LNA margin 0.125 V (tail, ff at 1.62 V, 70 °C), 0.185 V at ss_cold.
-       stab_lna prints the open-loop gain as a0_rst_db (loop gain with the reset on at 0.1 µHz): 98.0
-       dB to 99.6 dB. gain_spike and gain_field at ss_hot: 59.81 dB and 39.71 dB.
+     - make oppoint: smallest LNA margin 0.253 V (tail, ss_cold), 0.277 V (mirror) at ff_hot and at
+       ff, 1.62 V, 70 °C. stab_lna prints the open-loop gain as a0_rst_db (loop gain with the reset on
+       at 0.1 µHz): 88.0 dB to 88.5 dB. gain_spike and gain_field at ss_hot: 59.79 dB and 39.70 dB.
    * - R3
      - One band-stage pair cannot set both ranges, as a weak-inversion pair slews too slowly at the
        field corner.
@@ -112,8 +112,8 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - Serious
      - A weak reset switch at about 1 GΩ, its gate level vrst from a replica of 48 switches in
        posta_bias.
-     - Row pm_lna_reset (≥ 45°): 81.9° worst, met. Row lna_release (≤ 1 mV): 0.23 mV worst, met.
-       startup 5.2 ms worst, met.
+     - Row pm_lna_reset (≥ 45°): 78.8° worst, met. Row lna_release (≤ 1 mV): 0.78 mV worst (ff_hot,
+       the pair's systematic offset), met. startup 5.3 ms worst, met.
    * - R11
      - THD on the continuous vout counts the sampler's kick-back, which lands on harmonics 19 and 21.
      - Minor

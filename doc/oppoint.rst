@@ -5,7 +5,7 @@ Posta Operating-Point Headroom
 1. Method
 =========
 
-``make oppoint`` walks the cells from posta_core down to every kit transistor (163 devices) and
+``make oppoint`` walks the cells from posta_core down to every kit transistor (177 devices) and
 runs one operating point of the whole core in each range, with the sampling clock held high and
 the resets open. It prints Vds, Vdsat, Id and the margin ``|Vds| - |Vdsat|`` of every device in
 build/oppoint/report.md. The conditions are ss_cold, ss_hot, ff_hot and ff_hot at 1.62 V (ff,
@@ -23,13 +23,13 @@ The table lists the smallest margin of a held device in each block, from the sch
 +----------------------+-------------------+-------------------+-------------------+-------------------+
 | Condition            | posta_bias        | LNA               | Band stage        | Buffer            |
 +======================+===================+===================+===================+===================+
-| ss_cold              | 0.080 V (xm1a)    | 0.185 V (tail)    | 0.087 V (xs3)     | 0.441 V (tail)    |
+| ss_cold              | 0.080 V (xm1a)    | 0.253 V (tail)    | 0.087 V (xs3)     | 0.441 V (tail)    |
 +----------------------+-------------------+-------------------+-------------------+-------------------+
-| ss_hot               | 0.092 V (xm1a)    | 0.178 V (tail)    | 0.134 V (xs3)     | 0.328 V (mirror)  |
+| ss_hot               | 0.092 V (xm1a)    | 0.315 V (mirror)  | 0.134 V (xs3)     | 0.328 V (mirror)  |
 +----------------------+-------------------+-------------------+-------------------+-------------------+
-| ff_hot               | 0.079 V (xm0a)    | 0.126 V (tail)    | 0.325 V (xs3)     | 0.160 V (mirror)  |
+| ff_hot               | 0.079 V (xm0a)    | 0.277 V (mirror)  | 0.325 V (xs3)     | 0.160 V (mirror)  |
 +----------------------+-------------------+-------------------+-------------------+-------------------+
-| ff, 1.62 V, 70 °C    | 0.077 V (xm1a)    | 0.125 V (tail)    | 0.123 V (xs3)     | 0.157 V (mirror)  |
+| ff, 1.62 V, 70 °C    | 0.077 V (xm0a)    | 0.277 V (mirror)  | 0.123 V (xs3)     | 0.157 V (mirror)  |
 +----------------------+-------------------+-------------------+-------------------+-------------------+
 
 The smallest margins in posta_bias are those of the wide-swing cascoded sinks, whose lower devices

@@ -37,6 +37,7 @@ XCK   clk        0 bench_clock_high
 Vmode mode_drive 0 {vdd*spike}
 Vrstl rstl_drive 0 0
 Vrstb rstb_drive 0 0
+Vpre  pre_drive  0 0
 .control
 set num_threads=1
 """
