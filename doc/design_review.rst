@@ -126,7 +126,7 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - Already handled in the cells: the reset switches' p-well and every pseudo-resistor well sit on
        vcm_lna. A shift remains from the asymmetry of the pseudo-resistor's body effect under a 0.25 V
        swing.
-     - Row field_swing_hot (≤ 1% at ss_hot and ff_hot): 0.43% and 0.52%. Records c1_*: the LNA output
+     - Row field_swing_hot (≤ 1% at ss_hot and ff_hot): 0.46% and 0.54%. Records c1_*: the LNA output
        mean moves −22 mV (ss_hot) and −82 mV (ff_hot, also at 1.62 V), the negative peak reaches −0.34
        V, and the output stays linear.
    * - R13
