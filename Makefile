@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/posta.toml
+CORE    := signoff/posta_lna.toml
 TABLES  := build/tables
 
 .PHONY: all tables sizing layout channel test unit signoff oppoint records clean
@@ -36,15 +37,16 @@ layout:
 # ------------------------------------------------------------------------------
 
 # whole channel at the typical corner
-channel:
+channel: layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 
 test: sizing unit layout signoff
