@@ -525,6 +525,7 @@ def draw_ota(params):
 # ------------------------------------------------------------------------------
 
 PRESET = {"w": 0.42, "l": 0.15, "lvt": True}
+CHAIN_END = {"w": 0.5, "l": 20}
 
 FB = {
     "unit": 8.5,
@@ -537,12 +538,19 @@ FB = {
          "islands": [(["rstg"], ["inn", "out"]), (["rstg"], ["inp", "vcm_lna"]),
                      (["pre"], ["inn", "out"], PRESET), (["pre"], ["inp", "vcm_lna"], PRESET)]},
         # pseudo-resistor pairs XPN, XPP, XPV
-        {"kind": "p", "w": 0.42, "l": 0.4, "body": "vcm_lna", "well": "n",
+        {"kind": "p", "w": 0.42, "l": 0.47, "body": "vcm_lna", "well": "n",
          "islands": [(["gn", "gn"], ["inn", "gn", "out"])]},
-        {"kind": "p", "w": 0.42, "l": 0.4, "body": "vcm_lna", "well": "n",
+        {"kind": "p", "w": 0.42, "l": 0.47, "body": "vcm_lna", "well": "n",
          "islands": [(["gp", "gp"], ["inp", "gp", "vcm_lna"])]},
         {"kind": "p", "w": 0.42, "l": 0.4, "body": "vrefel", "well": "n",
          "islands": [(["gv", "gv"], ["vin", "gv", "vrefel"])]},
+        # pseudo-resistor nfet chains XNN and XNP, too long for the column
+        # beside the array, so their isolated p-well sits above it
+        {"kind": "n", "w": 0.42, "l": 16, "body": "vcm_lna", "well": "iso", "over_array": True,
+         "islands": [(["mn"], ["inn", "na"], CHAIN_END), (["mn"], ["na", "mn"]),
+                     (["mn"], ["out", "nb"], CHAIN_END), (["mn"], ["nb", "mn"]),
+                     (["mp"], ["inp", "pa"], CHAIN_END), (["mp"], ["pa", "mp"]),
+                     (["mp"], ["vcm_lna", "pb"], CHAIN_END), (["mp"], ["pb", "mp"])]},
     ],
 }
 
@@ -701,7 +709,7 @@ def draw_fb(params):
     cv = Canvas("posta_lna_fb")
     buses = []
     ax, ay = 30.0, 10.0
-    cap_array(cv, ax, ay, params, buses)
+    _, array_top = cap_array(cv, ax, ay, params, buses)
 
     # substrate tap on vss
     sx0, sy0 = 3.0, ay + 1.0
@@ -722,6 +730,8 @@ def draw_fb(params):
         iso = dev["well"] == "iso"
         if iso:
             below.append("vdd")
+        if dev.get("over_array"):
+            top = max(top, array_top + 2.0)
         y0 = top + (6.0 if iso else 5.0) + below_extent(len(below))
         row = Row(cv, 4.0, y0, dev["kind"], dev["w"], dev["l"], dev["islands"], dev["body"],
                   well=dev["well"] == "n", below=below, above=above)
