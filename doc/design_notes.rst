@@ -70,7 +70,37 @@ conductance at the fs corner, where the nfet is slow and the pfet fast. With W 0
 f_low_field fell to 1.63 Hz and 1.23 Hz at fs, 1.62 V, 70 °C (res and cap low and high), and ac_field
 converged at all fourteen corners and crossings. ac_spike and stab_lna at ss_cold then fell back to a
 transient operating point, as did ac_field at L 2 µm, 8 µm and 16 µm and with a balanced nfet pair.
-The pfet pair alone stays in the cells, and the skew (R17) is open.
+The pfet pair alone stayed in the cells until the pfet and nfet pseudo-resistor of R17.
+
+1.10 nfet pseudo-resistor rectifying the field swing
+----------------------------------------------------
+A balanced nfet pair of 0.42/16 beside the pfet pair shows 5.5 pS at sf and 70 °C, against the
+1.5 pS or so that f_low_field allows, and field_swing_hot read 2.63% at ss_hot and 4.06% at ff_hot
+(field_hot). The pair's p-well sits on vcm_lna, so on the half of the tone where the output falls
+below vcm the device that limits the current sees a forward body bias and conducts more. The LNA
+output then shifts up by 57 mV to 95 mV, and that shift is still settling inside the 0.2 s window of
+the THD fit. Shunting the middle node to vcm_lna through two antiparallel 0.42/2 nfets cut the
+conductance to a third, but it left the whole swing on the outer device, and the row read 2.39% and
+3.14%. A chain of two devices in each half shares the swing, and the pfet pair of L 0.47 µm shifts
+the output the other way at ff_hot, so the row now reads 0.33% and 0.89% on the schematic.
+
+1.11 Three-device nfet chain and the output offset at 70 °C
+-----------------------------------------------------------
+With three 0.42/16 devices in each half the chain met f_low_field and field_swing_hot, but over ten
+mismatch samples of the ac_field operating point the LNA output at ss_hot lay between −432 mV and
++39 mV from vcm (σ 139 mV). At 70 °C the diffusions on inn carry the OTA offset times about 7 pS to
+vcm_lna. The chain's largest current at ss_hot, about UT times its 0.06 pS, is smaller than that, so
+the output runs off until the body effect of the devices supplies it. Chains of two keep σ between
+18 mV and 36 mV. The 0.42/0.4 pfet pair used before showed σ 125 mV at ss_hot and 138 mV at sf,
+1.62 V, 70 °C in the same run.
+
+1.12 Operating point with the wide device inside the nfet chain
+---------------------------------------------------------------
+With 0.42/16 at inn and out and 0.5/20 at the middle node, ac_spike and noise_spike at ss_cold fell
+back to a transient operating point, which left the LNA inputs 615 mV from vcm and read
+3367 µVrms. With the two swapped, 0.5/20 at inn and out and 0.42/16 at the middle node, every bench
+converges at every corner and crossing. 0.42/20 itself gives a singular operating point at ss, as in
+2.5, so the outer devices are W 0.5 µm.
 
 2. Band-setting stage
 =====================

@@ -177,16 +177,25 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - At fs, 1.62 V, 70 °C with res and cap low, f_low_field is 5.28 Hz, because each 0.42/0.4 pfet
        pseudo-resistor device shows 10.5 pS.
      - Serious
-     - Open. The cause is the pfet threshold itself. At 70 °C one device shows 9.2 pS at fs, 1.2 pS
-       at ff, 0.21 pS at ss and 0.01 pS at sf, and longer channels keep that spread (0.11 pS to
-       0.0002 pS at L 0.8 µm). Each diffusion on inn conducts about 2 pS at 70 °C, so a weaker
-       feedback path multiplies the OTA offset at the output. L 0.45 µm gives 2.13 Hz at the fs
-       crossing with the output 244 mV off at sf, 70 °C, and L 0.5 µm gives 0.96 Hz with the output
-       285 mV off at ss_hot. An nfet in series caps the conductance at fs but stops the operating
-       point converging at ss_cold (doc/design_notes.rst, 1.9). A pseudo-resistor biased from a
-       replica of its own threshold is needed.
-     - Crossing run of ac_field (section 5): f_low_field 5.41 Hz at fs, 1.62 V, 70 °C, res and cap
-       low. Listed as lna_pseudo_skew in signoff/pending.
+     - Fixed in the fourth attempt. The cause is the pfet threshold itself. At 70 °C one 0.42/0.4
+       device shows 9.2 pS at fs, 1.2 pS at ff, 0.21 pS at ss and 0.01 pS at sf, and each diffusion
+       on inn conducts about 2 pS, so a weaker feedback path multiplies the OTA offset at the
+       output. L 0.45 µm gave 2.13 Hz at the fs crossing with the output 244 mV off at sf, 70 °C,
+       L 0.5 µm gave 0.96 Hz with the output 285 mV off at ss_hot, and an nfet in series stopped the
+       operating point converging at ss_cold (doc/design_notes.rst, 1.9). The feedback
+       pseudo-resistor is now a balanced pfet pair of 0.42/0.47 beside a balanced nfet chain in an
+       isolated p-well on vcm_lna. Each half of the chain is a 0.5/20 device in series with a
+       0.42/16 one, and the reference side carries the same network to vcm_lna. The pfet leaks most
+       at fs and the nfet most at sf, so each holds the skewed corner where the other is weak. The
+       failures met on the way are in doc/design_notes.rst, 1.10 to 1.12.
+     - Crossing runs of ac_field and lna_reset (section 5) and every LNA bench at the five corners,
+       on the schematic and on the extracted core. On the extracted core f_low_field is 1.77 Hz
+       worst (fs, 1.62 V, 70 °C, res and cap low) and 0.18 Hz at ss_hot, the teraohm nodes sit
+       within 1.5 mV of their level, field_swing_hot reads 0.56% and 0.93% (ss_hot, ff_hot),
+       lna_release 0.93 mV (ss_cold, as before the change), lna_center_mc 1.54 mV over 30 samples at
+       tt, and no run falls back to a transient operating point. Over ten mismatch samples of the
+       ac_field operating point the LNA output at ss_hot lies within σ 36 mV of vcm, against
+       125 mV with the 0.42/0.4 pair.
    * - R20
      - A preset that straps both LNA inputs to vcm leaves the OTA open loop, so its offset rails the
        output and Cf keeps a charge that the weak phase cannot remove.
@@ -289,8 +298,8 @@ harmonics 2 to 9.
 
 ac_field and lna_reset were run once outside CI at the crossings below, all at 1.62 V, with no
 mismatch, from a configuration that adds these corners to the sign-off one. Res and cap move
-together. f_low_field misses its 2 Hz limit at fs and 70 °C (R17). No run fell back to a transient
-operating point.
+together. With the 0.42/0.4 pfet pair of that revision f_low_field missed its 2 Hz limit at fs and
+70 °C (R17). No run fell back to a transient operating point.
 
 .. list-table::
    :header-rows: 1
@@ -355,3 +364,96 @@ operating point.
      - 0.888
      - 40.13
      - 1.22
+
+The crossings were run again on the pseudo-resistor of the fourth attempt (R17), on the schematic
+and on the extracted LNA core, from the same kind of configuration. The LNA output distance is that
+of lna_reset on the extracted core. f_low_field meets its limit everywhere, and no run fell back to
+a transient operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Temperature (°C)
+     - Res and cap
+     - f_low_field, schematic (Hz)
+     - f_low_field, extracted (Hz)
+     - gain_field, extracted (dB)
+     - LNA output from vcm after the sequence (mV)
+   * - fs
+     - 70
+     - low
+     - 1.59
+     - 1.77
+     - 39.84
+     - 1.51
+   * - fs
+     - 70
+     - high
+     - 1.04
+     - 1.23
+     - 39.76
+     - 0.58
+   * - fs
+     - 0
+     - low
+     - 0.0070
+     - 0.0066
+     - 40.05
+     - 1.09
+   * - fs
+     - 0
+     - high
+     - 0.0055
+     - 0.0053
+     - 39.87
+     - 0.38
+   * - sf
+     - 70
+     - low
+     - 1.22
+     - 1.23
+     - 40.29
+     - 1.29
+   * - sf
+     - 70
+     - high
+     - 1.06
+     - 1.10
+     - 40.04
+     - 0.06
+   * - sf
+     - 0
+     - low
+     - 0.0704
+     - 0.0630
+     - 40.04
+     - 1.16
+   * - sf
+     - 0
+     - high
+     - 0.0546
+     - 0.0507
+     - 39.88
+     - 0.09
+   * - ss
+     - 0
+     - low
+     - 0.0142
+     - 0.0131
+     - 40.04
+     - 1.26
+   * - ff
+     - 70
+     - low
+     - 0.565
+     - 0.703
+     - 40.10
+     - 1.22
+   * - ff
+     - 70
+     - high
+     - 0.515
+     - 0.630
+     - 39.94
+     - 0.28
