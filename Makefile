@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/posta.toml
 TABLES  := build/tables
 
-.PHONY: all tables sizing channel test unit signoff oppoint records clean
+.PHONY: all tables sizing channel test unit signoff oppoint records crossings clean
 
 all: sizing
 
@@ -51,6 +51,10 @@ oppoint:
 
 records:
 	$(PYTHON) -m posta.records --out build/records
+
+# every bench at every crossing of reports/crossings.toml, on 3 cores
+crossings:
+	$(PYTHON) -m posta.crossings --out build/crossings --jobs 3
 
 clean:
 	rm -rf build

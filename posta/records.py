@@ -3,10 +3,10 @@
 # ==============================================================================
 
 import argparse
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from posta import runs
 
 RECORDS = "reports/records.toml"
 GMIN16 = "reports/records_gmin16.toml"
@@ -47,20 +47,16 @@ RUNS = [
 ]
 
 
-def run(out, entry):
-    tag, config, bench, corner, parameters, _ = entry
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--schematic",
-               "--samples", "0", "--out", str(out / tag)]
-    for parameter in parameters:
-        command += ["--at", parameter]
-    result = subprocess.run(command, capture_output=True, text=True)
-    lines = result.stdout.splitlines()
-    figures = lines[0].split(": ", 1)[1] if lines and ": " in lines[0] else "no figures"
-    if bench == "buf_range":
-        logs = list((out / tag).glob("spec/buf_range/*/run.log"))
+def figures_text(run, out):
+    if run.bench == "buf_range":
+        logs = list((out / run.tag).glob("spec/buf_range/*/run.log"))
         found = [l for l in logs[0].read_text().splitlines() if l.startswith("buffer input")] if logs else []
-        figures = "; ".join(found) or figures
-    return tag, result.returncode, figures
+        if found:
+            return "; ".join(found)
+    if run.error:
+        return run.error
+    text = ", ".join(f"{name}={value:.5g}" for name, value in run.figures.items()) or "no figures"
+    return "; ".join([text, *run.notes])
 
 
 def main(argv=None):
@@ -72,16 +68,18 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    runs = [entry for entry in RUNS if not args.only or entry[0].startswith(tuple(args.only))]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda entry: run(out, entry), runs))
+    chosen = [entry for entry in RUNS if not args.only or entry[0].startswith(tuple(args.only))]
+    results = runs.simulate_all(
+        [(config, tag, bench, corner, out, parameters) for tag, config, bench, corner, parameters, _ in chosen],
+        args.jobs)
 
     lines = ["| run | bench | corner | parameters | case | exit | figures |", "|---|---|---|---|---|---|---|"]
     failed = 0
-    for entry, (tag, code, figures) in zip(runs, results):
-        _, _, bench, corner, parameters, case = entry
-        lines.append(f"| {tag} | {bench} | {corner} | {' '.join(parameters)} | {case} | {code} | {figures} |")
-        failed += code != 0
+    for entry, run in zip(chosen, results):
+        tag, _, bench, corner, parameters, case = entry
+        lines.append(f"| {tag} | {bench} | {corner} | {' '.join(parameters)} | {case} | {run.code} | "
+                     f"{figures_text(run, out)} |")
+        failed += run.code != 0
     (out / "records.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 1 if failed else 0
