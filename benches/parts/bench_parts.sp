@@ -33,9 +33,12 @@ Cref vcm vss 100p
 *  Clock
 * ------------------------------------------------------------------------------
 
-* 20 kHz with 5 ns edges through 1 kOhm, high half first
+* 20 kHz with 5 ns edges through 1 kOhm, high half first. The clock is high
+* at the operating point, so the sampler tracks vout. Started low, it left the
+* held node floating, and the operating point of sweep_spike failed at ss,
+* 1.62 V, 0 C with low passives.
 .subckt bench_clock clk vss
-Vclk ck vss PULSE(0 {vdd} 0 5n 5n 24.995u 50u)
+Vclk ck vss PULSE({vdd} 0 25u 5n 5n 24.995u 50u)
 Rclk ck clk 1k
 .ends bench_clock
 
