@@ -100,3 +100,36 @@ node directly.
 --------------------------------
 channel_modes first wrote the time of the range change to a file, and the figure script read the
 index column of that file. The script now finds the change on the falling edge of mode.
+
+4.4 Operating point with the bench clock low
+--------------------------------------------
+sweep_spike stopped at ss, 1.62 V, 0 °C with low passives after gmin stepping, source stepping and
+the transient fallback had all failed ("timestep too small"), so f_low_spike had no value. The bench
+clock started low, which opens the sampler and leaves its 2 pF held node behind off switches at the
+operating point. With the clock low, an operating point alone needed source stepping or the
+transient fallback at ss and sf, 0 °C, low passives. With the clock high it converged by dynamic gmin
+stepping at all five corners and thirteen crossings. The clock now starts high with the same edges,
+and f_low_spike is 288.8 Hz at that crossing.
+
+4.5 Bias ratios set with m
+--------------------------
+The band-stage tails and the reset-gate level were set with m on kit devices (m of 8, 11, 20, 25,
+48 and 200). The kit scales a device's mismatch by the square root of its area times mult, and m
+leaves mult at 1, so each group drew the spread of one unit as a single value. Every unit is now its
+own instance. The 1:200 reset-level mirror became a 10 nA unit of the tail reference into nine NMOS
+units, one NMOS unit out and a 1:1 PMOS mirror, which also removes a 250 nA reference branch.
+
+The table gives the bias currents at tt before and after, with the bias block alone and its outputs
+held at their usual levels.
+
+==============================  ========  ========
+Branch                          Before    After
+==============================  ========  ========
+LNA bias (ib_lna)               500.4 nA  500.4 nA
+Buffer bias (ib_buf)            250.3 nA  250.3 nA
+Spike tail (tail_s)             78.73 nA  78.73 nA
+Field tail (tail_f)             5.503 nA  5.503 nA
+Reset level (into vrst)         1.251 nA  1.218 nA
+vrst above vcm_lna              281.6 mV  280.5 mV
+Bias block supply               1811 nA   1572 nA
+==============================  ========  ========

@@ -68,7 +68,23 @@ def test_matrix_marks_failures_and_missing_runs():
     bad = runs.Run("t", "ac_field", "sf_cold_rclow", 0, {"f_low_hz": 3.0})
     header, body = crossings.matrix([good, bad], ROWS, ["fs_hot_rclow", "sf_cold_rclow", "sf_hot_rclow"], ["ac_field"])
     assert header == ["Figure", "Limit", "fs_hot_rclow", "sf_cold_rclow", "sf_hot_rclow"]
-    assert body == [["ac_field.f_low_hz", "<= 2", "0.5", "3 FAIL", "not run"]]
+    assert body == [["ac_field.f_low_hz", "<= 2", "0.5", "3 FAIL", "not run FAIL"]]
+
+
+def test_matrix_marks_a_run_error_on_its_bench():
+    good = run_of("sweep_spike", {"f_low_hz": 290.0, "gain_peak_db": 60.5})
+    bad = runs.Run("t", "sweep_spike", "sf_cold_rclow", 1, error="ngspice: Error: timestep too small")
+    rows = ROWS + [{"name": "f_low_spike", "figure": "sweep_spike.f_low_hz", "min": 150, "max": 400}]
+    _, body = crossings.matrix([good, bad], rows, ["fs_hot_rclow", "sf_cold_rclow"], ["sweep_spike"])
+    assert body == [["sweep_spike.f_low_hz", ">= 150 and <= 400", "290", "error FAIL"],
+                    ["sweep_spike.gain_peak_db", "no row", "60.5", "error FAIL"]]
+
+
+def test_number_format():
+    assert crossings.number(10031.7) == "10032"
+    assert crossings.number(3.28735) == "3.287"
+    assert crossings.number(3.7e-05) == "3.7e-05"
+    assert crossings.number(None) == ""
 
 
 def test_replace_section_keeps_the_rest():

@@ -92,6 +92,7 @@ Further make targets:
 | `make sizing` | Closed-form LNA sizing from the tables, printing sizes and predicted noise |
 | `make oppoint` | Vds − Vdsat of every transistor at ss_cold, ss_hot, ff_hot and ff at 1.62 V, 70 °C |
 | `make records` | The recorded runs of the design review cases, in build/records |
+| `make crossings` | Every bench at the 13 crossing corners of reports/crossings.toml, tables in build/crossings (doc/crossings.rst) |
 
 ## 4. Tools
 
@@ -109,5 +110,5 @@ pending list.
 | posta/ | Device tables, LNA sizing, bench measurements, operating-point report, recorded runs |
 | signoff/ | The sign-off configuration, the copy of the locked limits and the pending list |
 | reports/ | Configurations of the recorded runs that CI does not make |
-| doc/ | Design review, design failure notes and the operating-point summary |
+| doc/ | Design review, design failure notes, the operating-point summary and the crossing corners |
 | tests/ | Unit tests, with their inputs in tests/cases |
