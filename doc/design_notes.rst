@@ -122,14 +122,23 @@ units, one NMOS unit out and a 1:1 PMOS mirror, which also removes a 250 nA refe
 The table gives the bias currents at tt before and after, with the bias block alone and its outputs
 held at their usual levels.
 
-==============================  ========  ========
-Branch                          Before    After
-==============================  ========  ========
-LNA bias (ib_lna)               500.4 nA  500.4 nA
-Buffer bias (ib_buf)            250.3 nA  250.3 nA
-Spike tail (tail_s)             78.73 nA  78.73 nA
-Field tail (tail_f)             5.503 nA  5.503 nA
-Reset level (into vrst)         1.251 nA  1.218 nA
-vrst above vcm_lna              281.6 mV  280.5 mV
-Bias block supply               1811 nA   1572 nA
-==============================  ========  ========
+===============================  ========  ========
+Branch                           Before    After
+===============================  ========  ========
+LNA bias (ib_lna)                500.4 nA  500.4 nA
+Buffer bias (ib_buf)             250.3 nA  250.3 nA
+Spike tail (tail_s)              78.73 nA  78.73 nA
+Field tail (tail_f)              5.503 nA  5.503 nA
+Reset level (into vrst)          1.251 nA  1.218 nA
+vrst above vcm_lna               281.6 mV  280.5 mV
+Supply, with the 500 nA input    1811 nA   1572 nA
+===============================  ========  ========
+
+The kit's scaling means that the copies made with m overstated the spread of a ratio rather than
+understated it. Over 30 fixed-seed samples at tt, ac_field gave an upper field corner of 142 Hz to
+184 Hz (σ 10.8 Hz) before and 154 Hz to 179 Hz (σ 6.8 Hz) after, and a gain at 10 Hz of 39.958 dB
+to 39.976 dB. In tone_spike over 30 samples at tt, 29 samples read 60.09 dB to 60.15 dB (σ
+0.013 dB) and a THD of 0.038% to 0.22%. Sample 8 stayed locked after power-up, with the LNA output
+at 1.78 V and vcm_lna lifted from 0.76 V to 1.08 V by the LNA output junction in the vcm_lna well,
+and read 42.8 dB and 79.9%. The draw of each sample has changed with the device count, so this
+sample falls within the ten of the gain_spike_mc row until the LNA power-up is mended.
