@@ -113,17 +113,17 @@ and f_low_spike is 288.8 Hz at that crossing.
 
 4.5 Bias ratios set with m
 --------------------------
-The band-stage tails and the reset-gate level were set with m on kit devices (m of 8, 11, 20, 25,
+The band-stage tails and the reset-gate level are set with m on kit devices (m of 8, 11, 20, 25,
 48 and 200). The kit scales a device's mismatch by the square root of its area times mult, and m
-leaves mult at 1, so each group drew the spread of one unit as a single value. Every unit is now its
-own instance, with the same sizes and counts, so the currents at tt are unchanged (tail_s 78.73 nA,
-tail_f 5.503 nA, 1.251 nA into vrst, vrst 281.6 mV above vcm_lna).
+leaves mult at 1, so each group draws the spread of one unit as one value, which overstates the
+spread of a ratio. With every unit repeated at the same sizes and counts, the currents at tt are
+unchanged (tail_s 78.73 nA, tail_f 5.503 nA, 1.251 nA into vrst), and 30 fixed-seed samples of
+ac_field at tt gave an upper field corner of 154 Hz to 179 Hz (σ 6.8 Hz) against 142 Hz to 184 Hz
+(σ 10.8 Hz) with m. A version with the reset-level mirror in two steps gave 1.218 nA. In tone_spike
+over 30 samples at tt on that version, 29 samples read 60.09 dB to 60.15 dB (σ 0.013 dB) and 0.038%
+to 0.22% THD. Sample 8 stayed locked after power-up with the LNA output at 1.78 V and vcm_lna
+lifted from 0.76 V to 1.08 V by the LNA output junction in the vcm_lna well (42.8 dB, 79.9%).
 
-The reset-level mirror was also tried as two steps (a 10 nA unit of the tail reference into nine NMOS
-units, then a 1:1 PMOS mirror), which gave 1.218 nA and saved a 250 nA branch. At the crossings its
-weak last diode moved the operating points of stab_lna, stab_bpf, ac_field and noise_field onto
-the transient fallback (Section 4 of the crossings record), so the 1:200 step stays.
-
-The copies made with m overstated the spread of a ratio rather than understated it. Over 30
-fixed-seed samples at tt, ac_field gave an upper field corner of 142 Hz to 184 Hz (σ 10.8 Hz) with
-m and 154 Hz to 179 Hz (σ 6.8 Hz) with repeated tail units.
+Both repeated netlists moved operating points onto the transient fallback at the crossings at
+0 °C (Posta Crossing Corners, Section 4.1), so the netlist with m stands until the operating point
+is robust.
