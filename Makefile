@@ -8,7 +8,7 @@ CONFIG  := signoff/posta.toml
 CORE    := signoff/posta_lna.toml
 TABLES  := build/tables
 
-.PHONY: all tables sizing layout channel test unit signoff oppoint records clean
+.PHONY: all tables sizing layout channel test unit signoff oppoint records crossings clean
 
 all: sizing
 
@@ -60,6 +60,10 @@ oppoint:
 
 records:
 	$(PYTHON) -m posta.records --out build/records
+
+# every bench at every crossing of reports/crossings.toml, on 3 cores
+crossings:
+	$(PYTHON) -m posta.crossings --out build/crossings --jobs 3
 
 clean:
 	rm -rf build

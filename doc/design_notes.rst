@@ -163,3 +163,30 @@ node directly.
 --------------------------------
 channel_modes first wrote the time of the range change to a file, and the figure script read the
 index column of that file. The script now finds the change on the falling edge of mode.
+
+4.4 Operating point with the bench clock low
+--------------------------------------------
+sweep_spike stopped at ss, 1.62 V, 0 °C with low passives after gmin stepping, source stepping and
+the transient fallback had all failed ("timestep too small"), so f_low_spike had no value. The bench
+clock started low, which opens the sampler and leaves its 2 pF held node behind off switches at the
+operating point. With the clock low, an operating point alone needed source stepping or the
+transient fallback at ss and sf, 0 °C, low passives. With the clock high it converged by dynamic gmin
+stepping at all five corners and thirteen crossings. The clock now starts high with the same edges,
+and f_low_spike is 288.8 Hz at that crossing.
+
+4.5 Bias ratios set with m
+--------------------------
+The band-stage tails and the reset-gate level are set with m on kit devices (m of 8, 11, 20, 25,
+48 and 200). The kit scales a device's mismatch by the square root of its area times mult, and m
+leaves mult at 1, so each group draws the spread of one unit as one value, which overstates the
+spread of a ratio. With every unit repeated at the same sizes and counts, the currents at tt are
+unchanged (tail_s 78.73 nA, tail_f 5.503 nA, 1.251 nA into vrst), and 30 fixed-seed samples of
+ac_field at tt gave an upper field corner of 154 Hz to 179 Hz (σ 6.8 Hz) against 142 Hz to 184 Hz
+(σ 10.8 Hz) with m. A version with the reset-level mirror in two steps gave 1.218 nA. In tone_spike
+over 30 samples at tt on that version, 29 samples read 60.09 dB to 60.15 dB (σ 0.013 dB) and 0.038%
+to 0.22% THD. Sample 8 stayed locked after power-up with the LNA output at 1.78 V and vcm_lna
+lifted from 0.76 V to 1.08 V by the LNA output junction in the vcm_lna well (42.8 dB, 79.9%).
+
+Both repeated netlists moved operating points onto the transient fallback at the crossings at
+0 °C (Posta Crossing Corners, Section 4.1), so the netlist with m stands until the operating point
+is robust.
