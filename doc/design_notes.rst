@@ -187,6 +187,10 @@ over 30 samples at tt on that version, 29 samples read 60.09 dB to 60.15 dB (σ 
 to 0.22% THD. Sample 8 stayed locked after power-up with the LNA output at 1.78 V and vcm_lna
 lifted from 0.76 V to 1.08 V by the LNA output junction in the vcm_lna well (42.8 dB, 79.9%).
 
-Both repeated netlists moved operating points onto the transient fallback at the crossings at
-0 °C (Posta Crossing Corners, Section 4.1), so the netlist with m stands until the operating point
-is robust.
+With the first-cut LNA, whose inputs settled to a 250 nA replica through 1 GΩ, both repeated
+netlists moved operating points onto the transient fallback at the crossings at 0 °C. With the
+LNA inputs at vcm and the preset in place, the 1:200 step written out as 200 instances converged
+without a note at every crossing of ac_field, ac_spike, noise_field, stab_lna and stab_bpf that
+was tried (ss_cold_rclow, sf_cold_rclow, sf_cold_rchigh, ff_hot_rchigh, fs_hot_rclow), but it
+doubled the transient time (tone_spike at tt 180 s against 91 s on one core), so the cell keeps m
+until the ratios are made of fewer units.

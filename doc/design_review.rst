@@ -9,19 +9,27 @@ The plan of the channel was reviewed before design work by reviewers who had no 
 worked failing cases through the plan by hand (headroom, range, stability and start-up at the worst
 corner, the reset and range-change sequences, and the CPU time of the longest run) and reported
 eleven findings, R1 to R11. A second reading of the plan and the specification later gave three more
-cases, R12 to R14, and reviews of the first cut and of the revised plan gave R15 to R25, of which
-the LNA's are recorded here. This record carries every finding with its failing case, its severity,
+cases, R12 to R14, and reviews of the first cut and of the revised plan gave R15 to R25. R21, R23
+and R24 concern the controller, the band-stage and buffer swing and the noise model, which are not
+built yet, and are not recorded here. This record carries every finding with its failing case, its severity,
 the fix now in the design or the reason for none, and the test or run that covers it, with that
 run's result.
 
 2. Runs
 =======
 
-A row that names a sign-off row or bench was measured by ``signoff run signoff/posta.toml`` on the
-schematic, at every corner unless a corner is named. A row that names a record was run by ``make
-records`` (``posta/records.py``, configurations in ``reports/``) on the schematic and is not part of
-CI. ``make oppoint`` is summarised in ``doc/oppoint.rst``. Failures are recorded as they were
-measured.
+A row that names a sign-off row or bench was measured by ``signoff run signoff/posta.toml`` of this
+revision, at every corner unless a corner is named. The LNA leaves posta_lna_ota and posta_lna_fb are
+simulated from their extracted layout there, and the other blocks from their schematics with
+junction areas and estimated wire loads. ``signoff run signoff/posta_lna.toml`` judges DRC, LVS and
+extraction of the drawn core. A row that names a crossing was run by ``make crossings``
+(``reports/crossings.toml``, recorded in doc/crossings.rst), on the same netlists. A row that names
+a record was run by ``make records`` (``posta/records.py``, configurations in ``reports/``) on the
+schematic of the first cut and was not rerun on this revision. ``make oppoint`` is summarised in
+``doc/oppoint.rst``. Rows R1 to R14 give the figures measured on the first cut, when they were
+recorded, and R15 to R25 those of this revision. The sign-off rows that R1 to R14 name are met in
+this revision's run too, with the figures of the README's results table. Failures are recorded as
+they were measured.
 
 3. Findings
 ===========
@@ -196,6 +204,32 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        tt, and no run falls back to a transient operating point. Over ten mismatch samples of the
        ac_field operating point the LNA output at ss_hot lies within σ 36 mV of vcm, against
        125 mV with the 0.42/0.4 pair.
+   * - R18
+     - sweep_spike at ss, 1.62 V, 0 °C with res and cap low stops with "timestep too small", so
+       f_low_spike has no value, and stab_lna converges only by ngspice's transient fallback at five
+       of six crossings.
+     - Serious
+     - The bench clock started low, which leaves the sampler's 2 pF node behind off switches at the
+       operating point. Every bench clock now starts high with the same edges
+       (doc/design_notes.rst, 4.4). The LNA inputs now rest at vcm, which the bench drives, and the
+       preset of R15 replaces the settling through 1 GΩ (doc/design_notes.rst, 1.6 to 1.12).
+     - make crossings: every bench at the thirteen crossings and the five corners on the extracted
+       core, with each ngspice log read for a fallback or a stop (doc/crossings.rst). Results in
+       that record, Section 3.
+   * - R19
+     - posta_bias sets the band-stage tails and the reset-gate level with m on kit devices, and
+       copies made with m share one mismatch draw.
+     - Minor
+     - Open. Every unit written out as its own instance keeps the currents at tt (tail_s 78.73 nA,
+       tail_f 5.503 nA, 1.251 nA into vrst) and converges at the crossings with this LNA, but the
+       320 added devices double the transient time (tone_spike at tt 180 s against 91 s on one
+       core), which takes the CI run past 30 minutes, so the cell keeps m. The kit scales mismatch
+       with the device's area and its mult parameter, which m leaves at 1, so each group drew the
+       spread of one unit and the mismatch runs overstate the spread of a ratio rather than
+       understate it (doc/design_notes.rst, 4.5).
+     - 30 fixed-seed samples of ac_field at tt: f_high_field 142 Hz to 184 Hz (σ 10.8 Hz) with m
+       against 154 Hz to 179 Hz (σ 6.8 Hz) with repeated units. Listed as bias_ratios in
+       signoff/pending.
    * - R20
      - A preset that straps both LNA inputs to vcm leaves the OTA open loop, so its offset rails the
        output and Cf keeps a charge that the weak phase cannot remove.
@@ -217,9 +251,11 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - The diode_ps2dn well estimates in posta_lna_fb are not extracted by Magic, so LVS of the drawn
        leaf fails on four devices.
      - Minor
-     - The four estimates are in the parent posta_lna, sized from estimated well areas until the
-       drawn areas are known.
-     - LVS of posta_lna_fb is not run yet (the leaf is not drawn).
+     - The estimates are in the parent posta_lna, sized from the drawn wells: 11.1 µm² (13.5 µm of
+       edge) for each feedback pseudo-resistor n-well, 10.7 µm² for the electrode's, and 1058 µm²
+       (389 µm) of deep n-well under the isolated p-wells.
+     - signoff run signoff/posta_lna.toml: LVS of posta_lna_fb and posta_lna_ota match, DRC clean in
+       both decks.
 
 4. Records of section 3
 =======================

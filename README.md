@@ -16,17 +16,31 @@ clock come from the chip.
  ibias ─[ posta_bias ]─ tails, vrst    clk, mode, rst_lna, rst_bpf, rst_pre ─[ posta_clkgen ]
 ```
 
-The LNA is a PMOS-pair two-stage Miller OTA in capacitive feedback (Cin 16.3 pF, Cf 0.15 pF) with
-balanced PMOS pseudo-resistors and a weak reset switch of about 1 GΩ. Its low-threshold pair rests
-at the mid-rail reference vcm, which leaves the output ±0.5 V of room at 1.62 V. After power-up a
-preset auto-zeroes the OTA through strong switches (inn to the output, inp to vcm) with a loop
-compensation of its own, and the weak reset then settles the switches' charge. Its pair and mirror
-are sized in closed form from the noise integrals of Kim and Kim (Noise Performance Design of CMOS
-Preamplifier for the Active Semiconductor Neural Probe, Sections II-B and II-C), with the device
-tables that `posta/tables.py` sweeps from the kit. The spike-range highpass is a switched-capacitor
-resistor clocked by the sampling clock, so its corner is fs·Cs/(2π·Cf2) and holds across process and
-temperature. In the field range that resistor is gated off and the pseudo-resistors set corners below
-1 Hz at the five corners.
+The LNA is a PMOS-pair two-stage Miller OTA in capacitive feedback (Cin 16.3 pF, Cf 0.15 pF) and
+a weak reset switch of about 1 GΩ. Its low-threshold pair rests at the mid-rail reference vcm, which
+leaves the output ±0.5 V of room at 1.62 V. Across each Cf a balanced pfet pseudo-resistor sits beside
+a balanced nfet chain in an isolated p-well. The pfet leaks most at the fs process and the nfet at
+sf, so the field-range corner stays below 2 Hz over the skewed processes too. After power-up a preset
+auto-zeroes the OTA through strong switches (inn to the output, inp to vcm) with a loop compensation
+of its own, and the weak reset then settles the switches' charge. The pair and mirror are sized in
+closed form from the noise integrals of Kim and Kim (Noise Performance Design of CMOS Preamplifier
+for the Active Semiconductor Neural Probe, Sections II-B and II-C), with the device tables that
+`posta/tables.py` sweeps from the kit. The spike-range highpass is a switched-capacitor resistor
+clocked by the sampling clock, so its corner is fs·Cs/(2π·Cf2) and holds across process and
+temperature. In the field range that resistor is gated off and the pseudo-resistors set the corner.
+
+The LNA core is drawn. `layout/posta_lna.py` (gdstk) draws posta_lna_ota and posta_lna_fb with its
+own device drawings and hand-placed wiring: the input pair as 2 × 12 two-finger units per side in a
+common-centroid ABBA pattern with dummies at both ends, the mirror and its degeneration resistors
+matched the same way, Cin and Cf of both inputs as 8.5 µm MIM units interleaved about the centre
+inside a ring of dummies, and the switches and nfet pseudo-resistors in isolated p-wells over deep
+n-well. The degeneration resistors are drawn as 0.5 µm wide res_high_po segments, because Magic
+extracts a 0.35 µm one as the behavioural res_high_po_0p35, which makes no noise. At 0.5 µm it
+extracts as res_high_po with its width, and a .noise run of one extracted segment gave 19.9 nV/√Hz,
+exactly √(4kTR). `signoff/posta_lna.toml` judges DRC (the kit's KLayout deck and Magic), LVS and
+extraction of both leaves and the LNA's spike-band noise on the extracted core.
+
+![The drawn LNA core, posta_lna_ota (left) and posta_lna_fb (right)](doc/plots/lna_layout.png)
 
 ## 2. Results
 
@@ -101,19 +115,20 @@ Further make targets:
 
 ## 4. Tools
 
-The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3 with numpy,
-scipy, matplotlib and pytest, GNU make, and `signoff`, the sign-off command. Only `SIGNOFF PASS`,
-the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failure is on the
-pending list.
+The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), Magic, Netgen and KLayout
+for the drawn core, Python 3 with numpy, scipy, matplotlib, pytest and gdstk, GNU make, and
+`signoff`, the sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
+`SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## 5. Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | One subcircuit per file: the leaves, the parents posta_lna, posta_bpf, posta_buf and posta_core |
+| layout/ | The gdstk script that draws the LNA leaves, and the script that renders its picture |
 | benches/ | ngspice testbenches, with shared sources, electrode and sampler in benches/parts |
 | posta/ | Device tables, LNA sizing, bench measurements, operating-point report, recorded runs |
-| signoff/ | The sign-off configuration, the copy of the locked limits and the pending list |
-| reports/ | Configurations of the recorded runs that CI does not make |
+| signoff/ | The sign-off configurations of the channel and of the drawn core, the copies of the locked limits and the pending list |
+| reports/ | Configurations of the recorded runs and of the crossings, which CI does not make |
 | doc/ | Design review, design failure notes, the operating-point summary and the crossing corners |
-| tests/ | Unit tests, with their inputs in tests/cases |
+| tests/ | Unit tests, with their inputs in tests/cases, and the planted layout fault in tests/faults |
