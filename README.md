@@ -45,9 +45,11 @@ extraction of both leaves and the LNA's spike-band noise on the extracted core.
 ## 2. Results
 
 The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot,
-ff_hot, ff_cold). Every figure comes from the schematic, simulated with junction areas and
-estimated wire loads, in the run `signoff run signoff/posta.toml` of this revision. The mismatch rows
-use fixed-seed samples at the corners that the limits name.
+ff_hot, ff_cold). Its figures come from the schematic of every block, simulated with junction areas
+and estimated wire loads, in a whole `signoff run signoff/posta.toml` made before the LNA layout was
+merged. The sign-off runs of this revision simulate the extracted LNA leaves, and there the spike-band
+noise reads 3.59 µVrms worst (ss_hot) and every locked row is met. The mismatch rows use fixed-seed
+samples at the corners that the limits name.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -81,8 +83,7 @@ takes over from its gm-C pole. No row covers that region.
 The noise, AC and stability rows hold the sampling clock still, so in the spike range they are
 estimates of a clocked circuit (ngspice has no periodic noise analysis). Gain, THD, the spike
 highpass, start-up and the range change are transients with the clock running and are taken from
-the held samples. The noise and error model, the controller and the drawn LNA core are not built
-yet and are listed in `signoff/pending`, which CI prints, so the run ends in SIGNOFF OPEN. The
+the held samples. The noise and error model and the controller are not built yet and are listed in `signoff/pending`, which CI prints, so the run ends in SIGNOFF OPEN. The
 project's own rows are in `signoff/posta.toml`. Besides the DC levels of the teraohm nodes, the
 LNA's margin with its reset on and the field swing at 70 °C, they hold the LNA alone at 0.5 V peak
 (509.7 mV with 0.53% THD at ss_hot), its output after the reset sequence over 30 mismatch samples at
@@ -100,8 +101,9 @@ of every configuration in `signoff/`:
 
     make test
 
-`.ci/run` installs what the project uses and runs `make test`. A whole sign-off run takes about
-5 minutes on 8 cores. The longest bench is channel_modes, about 250 s for its one run at tt.
+`.ci/run` installs what the project uses and runs `make test`. A whole sign-off run of the channel
+took 18 minutes on 4 cores, and that of the drawn core 30 s. The longest bench is channel_modes,
+about 7 minutes for its one run at tt on the extracted core.
 
 Further make targets:
 
