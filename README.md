@@ -102,7 +102,7 @@ of every configuration in `signoff/`:
     make test
 
 `.ci/run` installs what the project uses and runs `make test`. A whole sign-off run of the channel
-took 18 minutes on 4 cores, and that of the drawn core 30 s. The longest bench is channel_modes,
+took 9.2 minutes on 8 cores in .ci/run on a clean clone, and that of the drawn core 30 s. The longest bench is channel_modes,
 about 7 minutes for its one run at tt on the extracted core.
 
 Further make targets:
