@@ -194,3 +194,12 @@ without a note at every crossing of ac_field, ac_spike, noise_field, stab_lna an
 was tried (ss_cold_rclow, sf_cold_rclow, sf_cold_rchigh, ff_hot_rchigh, fs_hot_rclow), but it
 doubled the transient time (tone_spike at tt 180 s against 91 s on one core), so the cell keeps m
 until the ratios are made of fewer units.
+
+4.6 Transient benches past their time-outs
+------------------------------------------
+A whole sign-off run made while the crossings ran on the other cores stopped tone_spike,
+sweep_spike, channel and channel_modes at their time-outs of 4, 5, 5 and 12 minutes. The repeated
+bias units of that revision made each transient about twice as long (tone_spike at tt on one core,
+180 s against 91 s with m). The bias units went back to m (Section 4.5), and the benches'
+minutes were set from timed runs under load (6, 8, 8 and 20), in which the clean CI run finished
+the channel's rows in 553 s on 8 cores.

@@ -45,32 +45,35 @@ extraction of both leaves and the LNA's spike-band noise on the extracted core.
 ## 2. Results
 
 The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot,
-ff_hot, ff_cold). Its figures come from the schematic of every block, simulated with junction areas
-and estimated wire loads, in a whole `signoff run signoff/posta.toml` made before the LNA layout was
-merged. The sign-off runs of this revision simulate the extracted LNA leaves, and there the spike-band
-noise reads 3.59 µVrms worst (ss_hot) and every locked row is met. The mismatch rows use fixed-seed
-samples at the corners that the limits name.
+ff_hot, ff_cold), from the run `signoff run signoff/posta.toml` that `.ci/run` made on a clean clone
+of this revision. In that run the LNA leaves (posta_lna_ota, posta_lna_fb) are simulated from their
+extracted layout, and the bias, clock generator, band stage and buffer from their schematics with
+junction areas and estimated wire loads. The mismatch rows use fixed-seed samples at the corners
+that the limits name.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Input noise, 300 Hz to 5 kHz | ≤ 7 µVrms (stretch 4) | 3.39 µVrms | ss_hot |
-| Input noise, 1 Hz to 100 Hz | ≤ 9 µVrms | 2.09 µVrms | ss_hot |
-| Gain at 1 kHz, spike range | 58 dB to 62 dB | 59.79 dB to 60.38 dB | ss_hot, ff_cold |
-| Gain at 10 Hz, field range | 38 dB to 42 dB | 39.70 dB to 40.18 dB | ss_hot, ff_cold |
+| Input noise, 300 Hz to 5 kHz | ≤ 7 µVrms (stretch 4) | 3.59 µVrms | ss_hot |
+| Input noise, 1 Hz to 100 Hz | ≤ 9 µVrms | 2.52 µVrms | ss_cold |
+| Gain at 1 kHz, spike range | 58 dB to 62 dB | 59.89 dB to 60.28 dB | ss_hot, ff_cold |
+| Gain at 10 Hz, field range | 38 dB to 42 dB | 39.88 dB to 40.11 dB | ss_cold, ff_hot |
 | Upper corner, spike range | ≥ 5 kHz | 7.24 kHz | ss_hot |
-| Lower corner, spike range | 150 Hz to 400 Hz | 288 Hz to 293 Hz | ff_hot, ss_cold |
-| Lower corner, field range | ≤ 2 Hz | 0.88 Hz | ff_hot |
-| Upper corner, field range | 100 Hz to 300 Hz | 134 Hz to 207 Hz | ss_hot, ff_cold |
+| Lower corner, spike range | 150 Hz to 400 Hz | 289 Hz to 293 Hz | ff_hot, ss_cold |
+| Lower corner, field range | ≤ 2 Hz | 0.71 Hz | ff_hot |
+| Upper corner, field range | 100 Hz to 300 Hz | 126 Hz to 176 Hz | ss_cold, ff_hot |
 | THD, 250 µV at 1 kHz | ≤ 1% | 0.11% | ss_cold |
-| Supply power, tt | ≤ 24 µW | 13.6 µW | tt |
-| Sampled gain after power-up | 58 dB to 62 dB | 59.79 dB to 60.38 dB | ss_hot, ff_cold |
-| Field gain after a range change | 38 dB to 42 dB | 39.71 dB | tt |
-| Start-up | ≤ 20 ms | 5.3 ms | ff_cold |
-| Phase margin, LNA / with reset on / in preset | ≥ 45° | 84.0° / 78.8° / 61.6° | ff_cold / ff_cold / ss_hot |
-| Phase margin, band stage spike / field | ≥ 45° | 93.7° / 89.7° | ss_hot / ff_cold |
+| Supply power, tt | ≤ 24 µW | 14.8 µW | tt |
+| Sampled gain after power-up | 58 dB to 62 dB | 59.89 dB to 60.29 dB | ss_hot, ff_cold |
+| Field gain after a range change | 38 dB to 42 dB | 39.73 dB | tt |
+| Start-up | ≤ 20 ms | 5.4 ms | ff_cold |
+| Phase margin, LNA / with reset on / in preset | ≥ 45° | 84.9° / 80.8° / 55.5° | ff_cold / ff_cold / ss_hot |
+| Phase margin, band stage spike / field | ≥ 45° | 93.6° / 89.7° | ss_hot / ff_cold |
 | Phase margin, buffer | ≥ 45° | 68.3° | ff_cold |
-| Gain at 1 kHz over mismatch, 10 samples | 58 dB to 62 dB | 60.07 dB to 60.12 dB | tt |
+| Gain at 1 kHz over mismatch, 10 samples | 58 dB to 62 dB | 60.10 dB to 60.17 dB | tt |
 | THD over mismatch, 10 samples | ≤ 1% | 0.13% | ss_cold |
+
+The drawn core's own row, the LNA's spike-band noise alone on the extracted core (lna_noise in
+`signoff/posta_lna.toml`), reads 3.10 µVrms to 3.56 µVrms over the five corners.
 
 The curves below come from the tt runs of ac_spike, ac_field and channel_modes in the same sign-off
 run (`python3 -m posta.plots` draws them from its run folders). In the field range the response
@@ -84,10 +87,11 @@ The noise, AC and stability rows hold the sampling clock still, so in the spike 
 estimates of a clocked circuit (ngspice has no periodic noise analysis). Gain, THD, the spike
 highpass, start-up and the range change are transients with the clock running and are taken from
 the held samples. The noise and error model and the controller are not built yet and are listed in `signoff/pending`, which CI prints, so the run ends in SIGNOFF OPEN. The
-project's own rows are in `signoff/posta.toml`. Besides the DC levels of the teraohm nodes, the
-LNA's margin with its reset on and the field swing at 70 °C, they hold the LNA alone at 0.5 V peak
-(509.7 mV with 0.53% THD at ss_hot), its output after the reset sequence over 30 mismatch samples at
-tt and ss_cold (1.67 mV from vcm at most), and its recovery from either rail (1.19 mV at most).
+project's own rows are in `signoff/posta.toml`. Besides the DC levels of the teraohm nodes (1.08 mV
+worst), the LNA's margins with its reset on and in preset and the field swing at 70 °C (0.93% at
+ff_hot), they hold the LNA alone at 0.5 V peak (517 mV with 0.82% THD at ss_hot), its output after
+the reset sequence over 30 mismatch samples at tt and ss_cold (1.57 mV from vcm at most), and its
+recovery from either rail (1.34 mV at most).
 
 ## 3. Use
 
