@@ -23,7 +23,7 @@ revision, at every corner unless a corner is named. The LNA leaves posta_lna_ota
 simulated from their extracted layout there, and the other blocks from their schematics with
 junction areas and estimated wire loads. ``signoff run signoff/posta_lna.toml`` judges DRC, LVS and
 extraction of the drawn core. A row that names a crossing was run by ``make crossings``
-(``reports/crossings.toml``, recorded in doc/crossings.rst), on the same netlists. A row that names
+(``reports/crossings.toml``, recorded in doc/crossings.rst, which says which netlists it used). A row that names
 a record was run by ``make records`` (``posta/records.py``, configurations in ``reports/``) on the
 schematic of the first cut and was not rerun on this revision. ``make oppoint`` is summarised in
 ``doc/oppoint.rst``. Rows R1 to R14 give the figures measured on the first cut, when they were
@@ -213,9 +213,9 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        operating point. Every bench clock now starts high with the same edges
        (doc/design_notes.rst, 4.4). The LNA inputs now rest at vcm, which the bench drives, and the
        preset of R15 replaces the settling through 1 GΩ (doc/design_notes.rst, 1.6 to 1.12).
-     - make crossings: every bench at the thirteen crossings and the five corners on the extracted
-       core, with each ngspice log read for a fallback or a stop (doc/crossings.rst). Results in
-       that record, Section 3.
+     - make crossings: every bench at the thirteen crossings, with each ngspice log read for a
+       fallback or a stop (doc/crossings.rst, Section 3, schematic LNA leaves), and the whole
+       sign-off run on the extracted core: no fallback note in either.
    * - R19
      - posta_bias sets the band-stage tails and the reset-gate level with m on kit devices, and
        copies made with m share one mismatch draw.

@@ -261,7 +261,8 @@ def main(argv=None):
         (out / "revision.txt").write_text(revision() + "\n")
         chosen = [(corner, bench) for corner in corners for bench in benches
                   if (not args.benches or bench in args.benches) and (not args.corners or corner in args.corners)]
-        runs.simulate_all([(args.config, f"{corner}/{bench}", bench, corner, out, ()) for corner, bench in chosen],
+        runs.simulate_all([(args.config, f"{corner}/{bench}", bench, corner, out, (), 0, False)
+                           for corner, bench in chosen],
                           args.jobs)
 
     results = [runs.load(f"{corner}/{bench}", bench, corner, out) for corner in corners for bench in benches]

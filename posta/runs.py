@@ -114,11 +114,14 @@ def load(tag, bench, corner, out):
     return Run(tag, bench, corner, code, figures, rows, notes, error)
 
 
-def simulate(config, tag, bench, corner, out, parameters=(), samples=0):
-    """One bench at one corner on the schematic, in its own folder out/tag."""
+def simulate(config, tag, bench, corner, out, parameters=(), samples=0, schematic=True):
+    """One bench at one corner, in its own folder out/tag. With schematic
+    false, drawn leaves are simulated from their extracted layout."""
     folder = Path(out) / tag
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--schematic",
+    command = ["signoff", "sim", str(config), bench, "--corner", corner,
                "--samples", str(samples), "-j", "1", "--out", str(folder)]
+    if schematic:
+        command.append("--schematic")
     for parameter in parameters:
         command += ["--at", parameter]
     result = subprocess.run(command, capture_output=True, text=True)

@@ -2,6 +2,8 @@
 #  test_runs.py    Printed results of signoff sim runs
 # ==============================================================================
 
+import subprocess
+
 import pytest
 
 from posta import runs
@@ -75,3 +77,17 @@ def test_load_reads_a_kept_run(tmp_path):
     (folder / "sim.code").write_text("1\n")
     run = runs.load("fs_hot_rclow/ac_field", "ac_field", "fs_hot_rclow", tmp_path)
     assert run.code == 1 and run.figures["gain_db"] == 40.1 and run.failed
+
+
+def test_simulate_picks_schematic_or_layout(tmp_path, monkeypatch):
+    commands = []
+
+    def fake_run(command, capture_output, text):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(runs.subprocess, "run", fake_run)
+    runs.simulate("c.toml", "a", "ac_field", "tt", tmp_path)
+    runs.simulate("c.toml", "b", "ac_field", "tt", tmp_path, schematic=False)
+    assert "--schematic" in commands[0]
+    assert "--schematic" not in commands[1]
