@@ -9,7 +9,10 @@
 * ------------------------------------------------------------------------------
 
 * Unit sink W=1 L=4 carries 250 nA. Ratios are set by repeated units, because
-* narrower devices lose about 13% to the narrow-width effect.
+* narrower devices lose about 13% to the narrow-width effect. A group of n
+* units is one instance with m=n mult=n: m makes the n copies, and mult gives
+* the group the mismatch of n units, since the kit divides a device's spread
+* by sqrt(W*L*mult) and m alone would give the group the spread of one unit.
 XMC0A ibias vcn n0 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode, Vds of XM0 near 0.13 V
 XMC0B ibias vcn n0 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM0A  n0 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 2 units, 500 nA reference
@@ -44,13 +47,13 @@ XM2   n2 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 p
 * tail sinks are plain, so that the pair sources keep 0.2 V at ss_cold.
 XMC4  pt vcn n4 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4   n4 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPT  pt pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=25
-XMPS  ts pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8      $ 80 nA
-XMNS  ts ts vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-XMTS  tail_s ts vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ spike tail, 80 nA
+XMPT  pt pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=25 mult=25
+XMPS  ts pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8      $ 80 nA
+XMNS  ts ts vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+XMTS  tail_s ts vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ spike tail, 80 nA
 XMPF  tf pt vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ 10 nA
-XMNF  tf tf vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20
-XMTF  tail_f tf vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 $ field tail, 5.5 nA
+XMNF  tf tf vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20
+XMTF  tail_f tf vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11 $ field tail, 5.5 nA
 
 * ------------------------------------------------------------------------------
 *  LNA reset-gate level
@@ -60,12 +63,12 @@ XMTF  tail_f tf vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 
 * not scale with width, so every ratio is a count of identical units.
 XMC5  ir vcn n5 vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5   n5 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPR  ir ir vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=200
+XMPR  ir ir vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=200 mult=200
 XMPO  vrst ir vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * 48 copies of the reset switch, so that one switch carries 26 pA and shows
 * UT/26 pA = 1 GOhm at Vds = 0
-XMND  vrst vrst vcm_lna vcm_lna sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=48
+XMND  vrst vrst vcm_lna vcm_lna sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=48 mult=48
 
 * wire loads
 Cw_vcn     vcn     vss 10f

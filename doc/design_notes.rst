@@ -192,8 +192,13 @@ netlists moved operating points onto the transient fallback at the crossings at 
 LNA inputs at vcm and the preset in place, the 1:200 step written out as 200 instances converged
 without a note at every crossing of ac_field, ac_spike, noise_field, stab_lna and stab_bpf that
 was tried (ss_cold_rclow, sf_cold_rclow, sf_cold_rchigh, ff_hot_rchigh, fs_hot_rclow), but it
-doubled the transient time (tone_spike at tt 180 s against 91 s on one core), so the cell keeps m
-until the ratios are made of fewer units.
+doubled the transient time (tone_spike at tt 180 s against 91 s on one core).
+
+Fix: each group stays one instance, written m=n mult=n. The kit's mismatch terms divide by
+sqrt(W*L*mult), so the group draws the spread of n units, and nothing else in the device changes.
+Over 30 fixed-seed samples of ac_field at tt on the extracted LNA leaves the upper field corner
+spread σ 7.2 Hz with mult against 12.0 Hz with m alone, close to the 6.8 Hz of the written-out
+units, at the run time of the m form.
 
 4.6 Transient benches past their time-outs
 ------------------------------------------

@@ -220,16 +220,17 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - posta_bias sets the band-stage tails and the reset-gate level with m on kit devices, and
        copies made with m share one mismatch draw.
      - Minor
-     - Open. Every unit written out as its own instance keeps the currents at tt (tail_s 78.73 nA,
-       tail_f 5.503 nA, 1.251 nA into vrst) and converges at the crossings with this LNA, but the
-       320 added devices double the transient time (tone_spike at tt 180 s against 91 s on one
-       core), which takes the CI run past 30 minutes, so the cell keeps m. The kit scales mismatch
-       with the device's area and its mult parameter, which m leaves at 1, so each group drew the
-       spread of one unit and the mismatch runs overstate the spread of a ratio rather than
-       understate it (doc/design_notes.rst, 4.5).
-     - 30 fixed-seed samples of ac_field at tt: f_high_field 142 Hz to 184 Hz (σ 10.8 Hz) with m
-       against 154 Hz to 179 Hz (σ 6.8 Hz) with repeated units. Listed as bias_ratios in
-       signoff/pending.
+     - Closed. Each group of n units is one instance with m=n mult=n. The kit divides a device's
+       mismatch by sqrt(W*L*mult), so mult gives the group the spread of n independent units, while
+       m alone gave it the spread of one unit (overstating the spread of a ratio). The nominal
+       circuit is unchanged: mult enters the mismatch terms alone. Units written out one instance
+       each gave the same spread but doubled the transient time (tone_spike at tt 180 s against
+       91 s on one core), so that form was not kept (doc/design_notes.rst, 4.5).
+     - 30 fixed-seed samples of ac_field at tt (``signoff sim`` with a probe row of 30 samples on
+       f_high_hz, seed left at its default), on the extracted LNA leaves: f_high_field 128.8 Hz to
+       156.1 Hz (σ 7.2 Hz) with m and mult, against 123.9 Hz to 174.6 Hz (σ 12.0 Hz) with m alone
+       on the same netlist; the earlier repeated-unit netlist gave σ 6.8 Hz. lna_reset over 30
+       samples at tt and at ss_cold with m and mult: lna_center_mv 1.57 mV worst (limit 50 mV).
    * - R20
      - A preset that straps both LNA inputs to vcm leaves the OTA open loop, so its offset rails the
        output and Cf keeps a charge that the weak phase cannot remove.
