@@ -8,7 +8,7 @@ CONFIG  := signoff/posta.toml
 CORE    := signoff/posta_lna.toml
 TABLES  := build/tables
 
-.PHONY: all tables sizing layout channel test unit signoff oppoint records crossings clean
+.PHONY: all tables sizing layout channel test unit signoff oppoint records crossings datasheet clean
 
 all: sizing
 
@@ -64,6 +64,12 @@ records:
 # every bench at every crossing of reports/crossings.toml, on 3 cores
 crossings:
 	$(PYTHON) -m posta.crossings --out build/crossings --jobs 3
+
+# datasheet tables, README results and plots from the last sign-off run
+datasheet:
+	$(PYTHON) -m posta.plots --spec build/signoff/posta/spec --out doc/plots
+	$(PYTHON) layout/render.py --out doc/plots/lna_layout.png build/layout/posta_lna_ota.gds build/layout/posta_lna_fb.gds
+	$(PYTHON) -m posta.datasheet --revision $$(git describe --always --dirty)
 
 clean:
 	rm -rf build

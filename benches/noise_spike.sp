@@ -13,6 +13,8 @@ Vpre  pre_drive  0 0
 .control
 set num_threads=1
 noise v(vout) Vsrc dec 20 300 5k
+setplot noise1
+wrdata density.txt inoise_spectrum
 setplot noise2
 let vn = inoise_total*1e6
 echo "vn_uvrms = $&vn"

@@ -12,38 +12,73 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from posta import measure
+from posta import measure, post
 
 
-def response(spec, out):
+SOURCE = "extracted LNA core"
+
+
+def finish(figure, axis, title, path):
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def spike_response(spec, out):
+    """Gain of each multitone line from the held samples, beside the AC
+    response with the clock held."""
+    time, (clock, held, source) = measure.read_wrdata(spec / "sweep_spike" / "tt" / "tran.txt", 3)
+    edges, samples = measure.held_samples(time, clock, held, 0.9, post.HOLD_DELAY, 7.7e-3)
+    tissue = np.interp(edges, time, source)
+    ones = np.ones(post.MULTITONE_HZ.size)
+    gains = measure.multitone_gains(edges, samples, post.MULTITONE_HZ, ones) - \
+        measure.multitone_gains(edges, tissue, post.MULTITONE_HZ, ones)
+    frequency, (gain,) = measure.read_wrdata(spec / "ac_spike" / "tt" / "ac.txt", 1)
+    keep = frequency >= 10
+
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=90)
-    for bench, label in (("ac_spike", "spike range"), ("ac_field", "field range")):
-        frequency, (gain,) = measure.read_wrdata(spec / bench / "tt" / "ac.txt", 1)
-        keep = frequency >= 0.1
-        axis.semilogx(frequency[keep], 20 * np.log10(np.abs(gain[keep])), label=label)
+    axis.semilogx(frequency[keep], 20 * np.log10(np.abs(gain[keep])), label="AC, clock held")
+    axis.semilogx(post.MULTITONE_HZ, gains, "o", markersize=3, label="sampled multitone")
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Gain from tissue (dB)")
-    axis.set_ylim(0, 70)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
-    axis.set_title("Posta response at tt, clock held (schematic)")
-    figure.tight_layout()
-    figure.savefig(out / "response.png")
+    axis.set_ylim(20, 65)
+    axis.legend(fontsize=8)
+    finish(figure, axis, f"Spike range at tt ({SOURCE})", out / "spike_response.png")
+
+
+def field_response(spec, out):
+    frequency, (gain,) = measure.read_wrdata(spec / "ac_field" / "tt" / "ac.txt", 1)
+    keep = frequency >= 0.1
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=90)
+    axis.semilogx(frequency[keep], 20 * np.log10(np.abs(gain[keep])))
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Gain from tissue (dB)")
+    axis.set_ylim(0, 45)
+    finish(figure, axis, f"Field range at tt ({SOURCE})", out / "field_response.png")
+
+
+def noise_density(spec, out):
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=90)
+    for bench, label in (("noise_spike", "spike range"), ("noise_field", "field range")):
+        frequency, (density,) = measure.read_wrdata(spec / bench / "tt" / "density.txt", 1)
+        axis.loglog(frequency, 1e9 * np.abs(density), label=label)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Input noise (nV/√Hz)")
+    axis.legend(fontsize=8)
+    finish(figure, axis, f"Input-referred noise at tt, clock held ({SOURCE})", out / "noise.png")
 
 
 def modes(spec, out):
     time, values = measure.read_wrdata(spec / "channel_modes" / "tt" / "tran.txt", 4)
     clock, held = values[0], values[1]
-    edges, samples = measure.held_samples(time, clock, held, 0.9, 10e-6)
+    edges, samples = measure.held_samples(time, clock, held, 0.9, post.HOLD_DELAY)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=90)
     axis.plot(1e3 * edges, samples, ".", markersize=1.5)
-    axis.axvline(6.25, color="gray", linestyle="--", linewidth=0.8)
     axis.set_xlabel("Time (ms)")
     axis.set_ylabel("Held sample (V)")
-    axis.set_title("Spike-to-field change at a 5 mVpp field peak, tt (schematic)")
-    axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "modes.png")
+    finish(figure, axis, f"Spike-to-field change at a 5 mVpp field peak, tt ({SOURCE})", out / "modes.png")
 
 
 def main(argv=None):
@@ -53,8 +88,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    response(Path(args.spec), out)
-    modes(Path(args.spec), out)
+    spec = Path(args.spec)
+    for plot in (spike_response, field_response, noise_density, modes):
+        plot(spec, out)
     return 0
 
 
