@@ -92,13 +92,15 @@ XM16  sd  ph2  sn      vcm sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as
 * Balanced nfet diode pair, 0.17 TOhm at ff_hot to 32 TOhm at ss_cold. A pfet
 * pair exceeds 1e16 Ohm at ss_cold, well below the junction gmin that the
 * simulator puts on sn, and the field-range operating point then fails to
-* converge. The sn half sits in a p-well on vcm. The out half has its own
-* p-well on out, because an out diffusion in a vcm well is forward biased at
-* large swings and draws nA at 70 C.
-XM12  pm  pm   sn      vcm sky130_fd_pr__nfet_01v8      W=0.5  L=8    ad=0.15 as=0.15 pd=1.58 ps=1.58
-XM13  pm  pm   out     out sky130_fd_pr__nfet_01v8      W=0.5  L=8    ad=0.15 as=0.15 pd=1.58 ps=1.58
+* converge. Both devices share one isolated p-well on pm. pm follows the
+* lower of sn and out, so neither diffusion is ever forward biased. A well on
+* out forward-biased pm by 0.5 V at vcm + 0.5 V and 70 C and pumped about
+* 80 pA into sn.
+XM12  pm  pm   sn      pm  sky130_fd_pr__nfet_01v8      W=0.5  L=8    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM13  pm  pm   out     pm  sky130_fd_pr__nfet_01v8      W=0.5  L=8    ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* hard reset, split the same way, rm floats while off
+* hard reset, sn half in a vcm well and out half in an out well, rm floats
+* while off
 XM14  sn  rb   rm      vcm sky130_fd_pr__nfet_01v8      W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM15  rm  rb   out     out sky130_fd_pr__nfet_01v8      W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -5,12 +5,23 @@
 .subckt posta_bpf_ota inp inn out tail_s tail_f es esb vdd vss
 
 * ------------------------------------------------------------------------------
-*  Mirror load
+*  Mirror loads and output
 * ------------------------------------------------------------------------------
 
-* L 20 for gain, both pairs share it
-XP1   mir  mir vdd    vdd sky130_fd_pr__pfet_01v8      W=2    L=20  ad=0.58 as=0.58 pd=4.58  ps=4.58
-XP2   out  mir vdd    vdd sky130_fd_pr__pfet_01v8      W=2    L=20  ad=0.58 as=0.58 pd=4.58  ps=4.58
+* Each pair side works into a pfet diode, and out is driven by mirrors alone,
+* so that out swings to about 0.25 V from either rail. With out on a pair
+* drain it could not fall below the tail, about vcm - 0.3 V at ff_hot.
+XP1   mir  mir  vdd   vdd sky130_fd_pr__pfet_01v8      W=2    L=20  ad=0.58 as=0.58 pd=4.58  ps=4.58   $ L 20 for gain
+XP2   out  mir  vdd   vdd sky130_fd_pr__pfet_01v8      W=2    L=20  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XP3   mirn mirn vdd   vdd sky130_fd_pr__pfet_01v8      W=2    L=20  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XP4   nm   mirn vdd   vdd sky130_fd_pr__pfet_01v8      W=2    L=20  ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* The nfet output conductance limits a plain sink to about 47 dB, so the
+* sink is a self-cascode like the pairs.
+XN1   nd   nm   vss   vss sky130_fd_pr__nfet_01v8      W=2    L=8   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XN2   nm   nm   nd    vss sky130_fd_pr__nfet_01v8_lvt  W=2    L=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XN3   no   nm   vss   vss sky130_fd_pr__nfet_01v8      W=2    L=8   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XN4   out  nm   no    vss sky130_fd_pr__nfet_01v8_lvt  W=2    L=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
 *  Spike pair
@@ -20,15 +31,14 @@ XP2   out  mir vdd    vdd sky130_fd_pr__pfet_01v8      W=2    L=20  ad=0.58 as=0
 XS1   scp  inp tail_s vss sky130_fd_pr__nfet_01v8      W=6    L=8   ad=1.74 as=1.74 pd=12.58 ps=12.58
 XS2   scn  inn tail_s vss sky130_fd_pr__nfet_01v8      W=6    L=8   ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* The nfet output conductance limits a plain pair to about 47 dB, so an lvt
-* device on the same gate is stacked as a self-cascode (0.12 V across the pair).
+* lvt device on the same gate as a self-cascode, 0.12 V across the pair
 XS3   sdp  inp scp    vss sky130_fd_pr__nfet_01v8_lvt  W=6    L=4   ad=1.74 as=1.74 pd=12.58 ps=12.58
 XS4   sdn  inn scn    vss sky130_fd_pr__nfet_01v8_lvt  W=6    L=4   ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Drain switches. With its tail pulled up, an idle pair would still conduct
-* from that tail into out once out swings low, so its drains are opened too.
+* from that tail into the mirror diodes below it, so its drains are opened too.
 XS5   mir  es  sdp    vss sky130_fd_pr__nfet_01v8      W=1    L=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XS6   out  es  sdn    vss sky130_fd_pr__nfet_01v8      W=1    L=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XS6   mirn es  sdn    vss sky130_fd_pr__nfet_01v8      W=1    L=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * The tail current is dumped to vdd while the pair is off, so the sink in the
 * bias block stays saturated and the pair source sits above its gates.
@@ -66,7 +76,7 @@ XF18  fdn  inn fn8    vss sky130_fd_pr__nfet_01v8_lvt  W=1    L=4   ad=0.29 as=0
 
 * drain switches
 XF19  mir  esb fdp    vss sky130_fd_pr__nfet_01v8      W=1    L=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XF20  out  esb fdn    vss sky130_fd_pr__nfet_01v8      W=1    L=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XF20  mirn esb fdn    vss sky130_fd_pr__nfet_01v8      W=1    L=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * tail dump
 XF21  vdd  es  tail_f vss sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
@@ -75,8 +85,10 @@ XF21  vdd  es  tail_f vss sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.5 ad=0.29 as=0
 *  Wire loads
 * ------------------------------------------------------------------------------
 
-Cw_out    out    vss 3f
+Cw_out    out    vss 4f
 Cw_mir    mir    vss 2f
+Cw_mirn   mirn   vss 2f
+Cw_nm     nm     vss 2f
 Cw_tail_s tail_s vss 2f
 Cw_tail_f tail_f vss 2f
 

@@ -1,5 +1,5 @@
 * ==============================================================================
-*  posta_buf_ota.spice    Output buffer OTA, two-stage Miller
+*  posta_buf_ota.spice    Output buffer OTA, complementary input, two-stage Miller
 * ==============================================================================
 
 .subckt posta_buf_ota inp inn out ib vdd vss
@@ -16,19 +16,34 @@ XM10 nbias nbias vss  vss  sky130_fd_pr__nfet_01v8     W=20 L=2 ad=5.8  as=5.8  
 *  Input stage
 * ------------------------------------------------------------------------------
 
-* The pair sits in an isolated p-well (deep n-well at vdd) tied to its common
-* source. Without body effect the input reaches about 20 mV lower at ss_cold.
-XM1  stage1 inp  tail tail sky130_fd_pr__nfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ lvt, gm/ID 29, low Vgs
-XM2  mirror inn  tail tail sky130_fd_pr__nfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ matches XM1
-XM3  mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5  L=1 ad=1.45 as=1.45 pd=10.58  ps=10.58   $ lvt, pair Vds at vcm + 0.45 V
-XM4  stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5  L=1 ad=1.45 as=1.45 pd=10.58  ps=10.58   $ matches XM3
-XM5  tail  nbias vss  vss  sky130_fd_pr__nfet_01v8     W=20 L=2 ad=5.8  as=5.8  pd=40.58  ps=40.58   $ 250 nA, plain tail
+* Complementary pairs, 125 nA each. The nfet pair reaches vcm + 0.5 V and the
+* pfet pair vcm - 0.5 V at 1.62 V. Near vcm both conduct and the stage has
+* the gm of the former 250 nA nfet pair, so the loop keeps its margin there.
+* The nfet pair sits in an isolated p-well (deep n-well at vdd) tied to its
+* common source, and the pfet pair in an n-well tied to its own.
+XM1  stage1 inp  tail  tail  sky130_fd_pr__nfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ lvt, gm/ID 29, low Vgs
+XM2  mirror inn  tail  tail  sky130_fd_pr__nfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ matches XM1
+XM5  tail   nbias vss  vss   sky130_fd_pr__nfet_01v8     W=10 L=2 ad=2.9  as=2.9  pd=20.58  ps=20.58   $ half of XM10
+
+XM11 pdp    inp  ptail ptail sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ lvt, low Vsg
+XM12 pdn    inn  ptail ptail sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ matches XM11
+XM13 ptail  ib   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=5  L=2 ad=1.45 as=1.45 pd=10.58  ps=10.58   $ half of XM8
+
+* pfet pair currents folded onto the nfet pair's load, in the same sense
+XM14 pdp    pdp  vss   vss   sky130_fd_pr__nfet_01v8_lvt W=5  L=1 ad=1.45 as=1.45 pd=10.58  ps=10.58   $ lvt, leaves the pfet pair its Vsd
+XM15 mirror pdp  vss   vss   sky130_fd_pr__nfet_01v8_lvt W=5  L=1 ad=1.45 as=1.45 pd=10.58  ps=10.58
+XM16 pdn    pdn  vss   vss   sky130_fd_pr__nfet_01v8_lvt W=5  L=1 ad=1.45 as=1.45 pd=10.58  ps=10.58
+XM17 stage1 pdn  vss   vss   sky130_fd_pr__nfet_01v8_lvt W=5  L=1 ad=1.45 as=1.45 pd=10.58  ps=10.58
+
+* mirror load of both pairs
+XM3  mirror mirror vdd vdd   sky130_fd_pr__pfet_01v8_lvt W=5  L=1 ad=1.45 as=1.45 pd=10.58  ps=10.58   $ lvt, pair Vds at vcm + 0.5 V
+XM4  stage1 mirror vdd vdd   sky130_fd_pr__pfet_01v8_lvt W=5  L=1 ad=1.45 as=1.45 pd=10.58  ps=10.58   $ matches XM3
 
 * ------------------------------------------------------------------------------
 *  Output stage
 * ------------------------------------------------------------------------------
 
-XM6  out   stage1 vdd vdd  sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58  ps=80.58   $ 8 x XM3, no systematic offset
+XM6  out   stage1 vdd vdd  sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58  ps=80.58   $ 8 x XM3, no systematic offset near vcm
 XM7  out   nbias vss  vss  sky130_fd_pr__nfet_01v8     W=80 L=2 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 4 x XM10, 1 uA
 XCc  stage1 out  sky130_fd_pr__cap_mim_m3_1 W=42 L=42                                                $ GBW near 150 kHz
 
@@ -36,13 +51,16 @@ XCc  stage1 out  sky130_fd_pr__cap_mim_m3_1 W=42 L=42                           
 *  Wire loads
 * ------------------------------------------------------------------------------
 
-* Cw_tail holds the p-well junction. Cc has its bottom plate on out, so its
-* 12% parasitic loads the driven node and not stage1.
+* Cw_tail and Cw_ptail hold the well junctions. Cc has its bottom plate on
+* out, so its 12% parasitic loads the driven node and not stage1.
 Cw_ib     ib     vss 10f
 Cw_nbias  nbias  vss 5f
 Cw_tail   tail   vss 50f
-Cw_mirror mirror vss 5f
-Cw_stage1 stage1 vss 5f
+Cw_ptail  ptail  vss 50f
+Cw_pdp    pdp    vss 3f
+Cw_pdn    pdn    vss 3f
+Cw_mirror mirror vss 6f
+Cw_stage1 stage1 vss 6f
 Cw_out    out    vss 450f
 
 .ends posta_buf_ota

@@ -14,13 +14,14 @@ Rf    tail_f vdd 100meg
 .control
 set num_threads=1
 op
-foreach offset -0.45 -0.3 0 0.3 0.45
+foreach offset -0.5 -0.45 -0.3 0 0.3 0.45 0.5
   let level = v(vdd)/2 + $offset
   alter vin dc = $&level
   op
   let margin = (@m.xbuf.xota.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+  let pmargin = (abs(@m.xbuf.xota.xm13.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuf.xota.xm13.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
   let error = (v(vout) - v(in))*1e3
-  echo "buffer input vcm $offset V: tail margin $&margin mV, follower error $&error mV"
+  echo "buffer input vcm $offset V: tail margins $&margin mV (nfet), $&pmargin mV (pfet), follower error $&error mV"
 end
 .endc
 .end
