@@ -8,7 +8,7 @@ CONFIG  := signoff/posta.toml
 CORE    := signoff/posta_lna.toml
 TABLES  := build/tables
 
-.PHONY: all tables sizing layout channel test unit signoff oppoint records crossings clean
+.PHONY: all tables sizing layout channel test unit signoff oppoint records crossings tone-limit clean
 
 all: sizing
 
@@ -64,6 +64,10 @@ records:
 # every bench at every crossing of reports/crossings.toml, on 3 cores
 crossings:
 	$(PYTHON) -m posta.crossings --out build/crossings --jobs 3
+
+# largest tone at 1% THD in each range at the five corners, on 3 cores
+tone-limit: layout
+	$(PYTHON) -m posta.tone_limit --out build/tone_limit --jobs 3
 
 clean:
 	rm -rf build

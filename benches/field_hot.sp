@@ -4,9 +4,9 @@
 * Clock held, so the long record stays cheap. The LNA preset holds for the
 * first 32 cycles. Both resets are released at a zero crossing of the tone (50 ms), so the record shows the rectification
 * of the teraohm nodes alone. A release at a peak is the t_reset=25m case.
-.param field_hz=10 t_reset=50m
+.param field_hz=10 t_reset=50m field_peak=2.5m
 Vdd   vdd        0 {vdd}
-Vsrc  tissue     0 dc 0 SIN(0 2.5m {field_hz})
+Vsrc  tissue     0 dc 0 SIN(0 {field_peak} {field_hz})
 XCK   clk        0 bench_clock_high
 Vmode mode_drive 0 0
 Vrstl rstl_drive 0 PWL(0 {vdd} {t_reset} {vdd} {t_reset+10n} 0)

@@ -8,9 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-SUMMARY = re.compile(r"^(\S+) (\S+): (.*)$")
+SUMMARY = re.compile(r"^(\S+) (\S+)((?: \w+=\S+)*): (.*)$")
 FIGURE = re.compile(r"^([A-Za-z]\w*)=(\S+)$")
-ROW = re.compile(r"^row (\w+), ([^:]+): (\S+) (\S+) \((.*)\) at (\S+)$")
+ROW = re.compile(r"^row (\w+), ([^:]+): (\S+) (\S+) \((.*)\) at (\S+)(?: \w+=\S+)*$")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
 
 # ngspice log lines that show an operating point found only by a fallback,
@@ -60,15 +60,15 @@ def parse_output(text, bench, corner):
     if summary is None or summary.group(1) != bench or summary.group(2) != corner:
         return figures, rows, notes, f"no result line for {bench} at {corner}"
 
-    for item in summary.group(3).split(", "):
+    for item in summary.group(4).split(", "):
         match = FIGURE.match(item.strip())
         if not match:
-            error = summary.group(3)
+            error = summary.group(4)
             break
         try:
             figures[match.group(1)] = float(match.group(2))
         except ValueError:
-            error = summary.group(3)
+            error = summary.group(4)
             break
 
     for line in lines[1:]:

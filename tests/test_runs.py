@@ -42,6 +42,19 @@ def test_missed_row_fails_the_run():
     assert run.failed
 
 
+SWEPT = """\
+field_hot ff_hot t_reset=25m: lna_shift_mv=96.858, field_thd_pct=2.9621
+row field_swing_peak, missed on the schematic: 2.96208 % (at most 1) at ff_hot t_reset=25m
+"""
+
+
+def test_parameter_suffix_of_a_swept_run():
+    figures, rows, _, error = runs.parse_output(SWEPT, "field_hot", "ff_hot")
+    assert error == ""
+    assert figures == {"lna_shift_mv": 96.858, "field_thd_pct": 2.9621}
+    assert rows == [runs.Row("field_swing_peak", "missed on the schematic", 2.96208, "%", "at most 1")]
+
+
 def test_ngspice_error_is_kept():
     figures, rows, _, error = runs.parse_output(UNMEASURED, "sweep_spike", "ss_cold_rclow")
     assert figures == {}
