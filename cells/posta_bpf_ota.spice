@@ -8,9 +8,9 @@
 *  Mirror loads and output
 * ------------------------------------------------------------------------------
 
-* Each pair side works into a pfet diode, and out is driven by mirrors alone,
-* so that out swings to about 0.25 V from either rail. With out on a pair
-* drain it could not fall below the tail, about vcm - 0.3 V at ff_hot.
+* Each pair side works into a pfet diode, and out is driven by mirrors alone.
+* With out on a pair drain it could not fall much below the pair's tail, one
+* pair Vgs below vcm, and a 500 uV spike clipped.
 XP1   mir  mir  vdd   vdd sky130_fd_pr__pfet_01v8      W=2    L=20  ad=0.58 as=0.58 pd=4.58  ps=4.58   $ L 20 for gain
 XP2   out  mir  vdd   vdd sky130_fd_pr__pfet_01v8      W=2    L=20  ad=0.58 as=0.58 pd=4.58  ps=4.58
 XP3   mirn mirn vdd   vdd sky130_fd_pr__pfet_01v8      W=2    L=20  ad=0.58 as=0.58 pd=4.58  ps=4.58

@@ -17,7 +17,7 @@ XM10 nbias nbias vss  vss  sky130_fd_pr__nfet_01v8     W=20 L=2 ad=5.8  as=5.8  
 * ------------------------------------------------------------------------------
 
 * Complementary pairs, 125 nA each. The nfet pair reaches vcm + 0.5 V and the
-* pfet pair vcm - 0.5 V at 1.62 V. Near vcm both conduct and the stage has
+* pfet pair vcm - 0.5 V at 1.62 V. Near vcm both conduct and the stage has about
 * the gm of the former 250 nA nfet pair, so the loop keeps its margin there.
 * The nfet pair sits in an isolated p-well (deep n-well at vdd) tied to its
 * common source, and the pfet pair in an n-well tied to its own.
