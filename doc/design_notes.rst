@@ -135,6 +135,29 @@ With a 4 nA field tail and a feedback factor of 0.49 the field slew rate was 0.2
 Stacks of nfet_01v8_lvt at W 0.42 µm, L 20 µm gave a singular operating point at the ss corners.
 The field pair stacks use W 0.5 µm.
 
+2.6 Output held above the pair's tail
+-------------------------------------
+A 500 µV tone at 1 kHz in the spike range read 2.1% THD at tt, 3.5% at ss_hot and 4.5% at ff_hot
+in the held samples, and the band-stage output alone carried the same (2.0%, 3.5% and 4.3%). The
+OTA's output was the drain of the pair's inverting side, so out could fall only a little below the
+pair's tail, which sits one pair Vgs below vcm. The output now comes from mirrors alone. Each pair
+side works into a pfet diode, and out is driven by a pfet mirror and a self-cascode nfet sink. The
+stage draws its tail current twice, 80 nA more in the spike range and 5.5 nA more in the field
+range. The same tone then reads 0.03% (tt), 0.28% (ss_cold), 0.10% (ss_hot) and 0.06%
+(ff_hot), and the band-stage phase margins stay at 91.4° (spike) and 89.4° (field) or more.
+
+2.7 Pseudo-resistor well forward biased by out
+----------------------------------------------
+The out half of the pseudo-resistor sat in a p-well on out, and its middle node pm follows the
+lower of sn and out. With out at vcm + 0.5 V at 70 °C that well forward-biased pm's diffusion by
+about 0.5 V and drove current through the sn half into the summing node. Both halves now share one
+isolated p-well on pm, which never forward-biases either diffusion. In field_hot (release at a zero
+crossing) the band-stage output then follows the inverted LNA output level. With the former wells
+its centre moved by 6.4 mV (ff_hot) and 3.7 mV (ss_hot) in 0.1 s beyond the LNA's own drift, and
+with the well on pm by 0.2 mV and 0.1 mV. The row field_swing_hot moved from 0.93% to 0.89% at
+ff_hot and from 0.57% to 0.76% at ss_hot. At ss_hot the LNA output itself reads 0.73%, and the
+former wells' drift had cancelled part of the LNA's own drift in the fit.
+
 3. Buffer
 =========
 
@@ -143,6 +166,17 @@ The field pair stacks use W 0.5 µm.
 With a 40/1 pair the tail's Vds − Vdsat was −12 mV at vcm − 0.45 V, ss_cold, because the pair's
 Vgs at 125 nA is 0.35 V there. The pair is now 80/1, which lowers Vgs by 16 mV and gives +3.8 mV
 (buf_range record).
+
+3.2 Tail in triode at vcm − 0.5 V
+---------------------------------
+The 80/1 nfet_01v8_lvt pair of 3.1 kept 4 mV of tail margin at vcm − 0.45 V at ss_cold and none at
+vcm − 0.5 V. The input is now a complementary pair of 125 nA each. A pfet_01v8_lvt pair (80/1, in
+an n-well on its common source) takes the lower half of the range and folds its currents through
+nfet_01v8_lvt mirrors onto the nfet pair's load. Near vcm both pairs conduct, with about the gm of the
+former 250 nA nfet pair, so the loop keeps its margin there. In the buf_range record at ss_cold the
+follower error is 0.51 mV at vcm − 0.5 V, where the pfet tail keeps 862 mV, and −1.77 mV at
+vcm + 0.5 V, where the nfet tail keeps 953 mV. stab_buf reads 65.2° or more at the five corners
+and 64.5° to 69.0° over 30 mismatch samples at tt.
 
 4. Bias and benches
 ===================

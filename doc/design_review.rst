@@ -9,9 +9,9 @@ The plan of the channel was reviewed before design work by reviewers who had no 
 worked failing cases through the plan by hand (headroom, range, stability and start-up at the worst
 corner, the reset and range-change sequences, and the CPU time of the longest run) and reported
 eleven findings, R1 to R11. A second reading of the plan and the specification later gave three more
-cases, R12 to R14, and reviews of the first cut and of the revised plan gave R15 to R25. R21, R23
-and R24 concern the controller, the band-stage and buffer swing and the noise model, which are not
-built yet, and are not recorded here. This record carries every finding with its failing case, its severity,
+cases, R12 to R14, and reviews of the first cut and of the revised plan gave R15 to R25. R21 and
+R24 concern the controller and the noise model, which are not built yet, and are not recorded
+here. This record carries every finding with its failing case, its severity,
 the fix now in the design or the reason for none, and the test or run that covers it, with that
 run's result.
 
@@ -110,10 +110,11 @@ The table gives each finding in the project's words. Severity is the reviewers' 
    * - R9
      - A 500 µV spike reaches about 0.5 V at vout, beyond the planned swing, and no row tests it.
      - Minor
-     - None yet. The band stage and buffer reach ±0.3 V with margin, and the datasheet will state the
-       largest tone at 1% THD.
-     - Records r9_*: 500 µV gives THD 2.1% (tt), 1.0% (ss_cold), 3.2% (ss_hot) and 5.0% (ff_hot), and
-       350 µV gives 0.46% or less (section 4).
+     - The band-stage output is driven by mirrors alone (doc/design_notes.rst, 2.6), and the buffer
+       input is a complementary pair (R22).
+     - Row thd_spike_swing (tone_swing, 500 µV at 1 kHz, ≤ 1% at every corner): 0.28% worst
+       (ss_cold). Records r9_* of the first cut: 500 µV gave THD 2.1% (tt), 1.0% (ss_cold), 3.2%
+       (ss_hot) and 5.0% (ff_hot), and 350 µV gave 0.46% or less (section 4).
    * - R10
      - A hard LNA reset switch closes a unity loop around an OTA compensated for a feedback factor of
        0.0075, which rings and releases with its input difference multiplied by 130.
@@ -157,7 +158,11 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        low-threshold pair of R22, field_hot released at the negative peak (t_reset 75 ms) gives 0.09%
        at ss_cold, with the LNA output 0.48 V below vcm and linear. At 70 °C the pseudo-resistors
        conduct on the stored 0.23 V, and the THD is 3.43% (ss_hot) and 3.90% (ff_hot) at vout and
-       0.74% and 1.38% at the LNA output. Listed as lna_reset_field in signoff/pending.
+       0.74% and 1.38% at the LNA output. Listed as lna_reset_field in signoff/pending. Row
+       field_swing_peak (field_hot released at either peak, ss_cold and ff_hot) on this revision:
+       0.10% and 0.26% at ss_cold, but 2.96% and 2.02% at ff_hot, where the LNA output itself reads
+       2.84% and 1.88% while the stored offset decays through the LNA's pseudo-resistors within
+       the fit window. It stands in signoff/pending.
    * - R15
      - Each LNA input (about 19 pF) reaches vcm only through a 1 GΩ switch that carries at most
        26 pA, so after a supply ramp the inputs are still tens of millivolts short when the reset ends.
@@ -240,14 +245,30 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        60 samples. Rows as in R15.
    * - R22
      - vcm_lna is 0.49 V at ss_cold, so the LNA output falls only 0.30 V before its floor, while a
-       field potential stored at a reset needs ±0.5 V.
+       field potential stored at a reset needs ±0.5 V. The buffer's lvt pair keeps 4 mV of tail
+       margin at vcm − 0.45 V and is in triode at vcm − 0.5 V.
      - Serious
      - The swing route: a pfet_01v8_lvt pair (480/2, sized by posta/sizing.py from fresh tables)
        whose inputs rest at vcm (vdd/2). Its |VGS| of 0.1 V to 0.55 V leaves the tail at least
-       0.28 V, where a replica of the pair would move vcm_lna by the same 0.45 V.
+       0.28 V, where a replica of the pair would move vcm_lna by the same 0.45 V. The buffer input
+       is a complementary pair of 125 nA each (doc/design_notes.rst, 3.2), and the band-stage
+       output is driven by mirrors alone (2.6).
      - Rows lna_swing_peak and lna_swing_thd (lna_swing at ss_cold and ss_hot): 509.7 mV with 0.53%
        THD at ss_hot and 512.5 mV with 0.02% at ss_cold. noise_spike 3.39 µVrms and noise_field
-       2.09 µVrms worst, power 13.6 µW at tt.
+       2.09 µVrms worst, power 13.6 µW at tt. Row thd_spike_swing (500 µV, every corner): 0.28%
+       worst (ss_cold). Row field_swing_peak at ss_cold (LNA reset released at the positive and the
+       negative peak): 0.10% and 0.26%. Record buf_range at ss_cold: follower error 0.51 mV at
+       vcm − 0.5 V and −1.77 mV at vcm + 0.5 V.
+   * - R23
+     - The band stage's pseudo-resistor middle node pm follows the lower of sn and out, and the out
+       half sat in a p-well on out. With out at vcm + 0.5 V at 70 °C that well forward-biases pm's
+       diffusion and drives current into sn, which recentres the field output.
+     - Serious
+     - Both halves share one isolated p-well on pm, which can never forward-bias either diffusion
+       (doc/design_notes.rst, 2.7).
+     - field_hot, release at a zero crossing: the band-stage output moves 0.2 mV (ff_hot) and
+       0.1 mV (ss_hot) in 0.1 s beyond the LNA's own drift, against 6.4 mV and 3.7 mV with the
+       former wells. Row field_swing_hot: 0.76% (ss_hot) and 0.89% (ff_hot).
    * - R25
      - The diode_ps2dn well estimates in posta_lna_fb are not extracted by Magic, so LVS of the drawn
        leaf fails on four devices.
