@@ -27,7 +27,9 @@ closed form from the noise integrals of Kim and Kim (Noise Performance Design of
 for the Active Semiconductor Neural Probe, Sections II-B and II-C), with the device tables that
 `posta/tables.py` sweeps from the kit. The spike-range highpass is a switched-capacitor resistor
 clocked by the sampling clock, so its corner is fs·Cs/(2π·Cf2) and holds across process and
-temperature. In the field range that resistor is gated off and the pseudo-resistors set the corner.
+temperature. In the field range that resistor is gated off and the pseudo-resistors set the corner. The
+band stage's OTA drives its output through mirrors alone, and the buffer has complementary input
+pairs, so both swing ±0.5 V about vcm at 1.62 V, which a 500 µV spike at 60 dB needs.
 
 The LNA core is drawn. `layout/posta_lna.py` (gdstk) draws posta_lna_ota and posta_lna_fb with its
 own device drawings and hand-placed wiring: the input pair as 2 × 12 two-finger units per side in a
@@ -45,32 +47,32 @@ extraction of both leaves and the LNA's spike-band noise on the extracted core.
 ## 2. Results
 
 The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot,
-ff_hot, ff_cold), from the run `signoff run signoff/posta.toml` that `.ci/run` made on a clean clone
-of this revision. In that run the LNA leaves (posta_lna_ota, posta_lna_fb) are simulated from their
-extracted layout, and the bias, clock generator, band stage and buffer from their schematics with
-junction areas and estimated wire loads. The mismatch rows use fixed-seed samples at the corners
-that the limits name.
+ff_hot, ff_cold), from a run of `signoff run signoff/posta.toml` on this revision (on 4 cores, not
+yet repeated by `.ci/run` on a clean clone). In that run the LNA leaves (posta_lna_ota,
+posta_lna_fb) are simulated from their extracted layout, and the bias, clock generator, band stage
+and buffer from their schematics with junction areas and estimated wire loads. The mismatch rows
+use fixed-seed samples at the corners that the limits name.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Input noise, 300 Hz to 5 kHz | ≤ 7 µVrms (stretch 4) | 3.59 µVrms | ss_hot |
-| Input noise, 1 Hz to 100 Hz | ≤ 9 µVrms | 2.52 µVrms | ss_cold |
-| Gain at 1 kHz, spike range | 58 dB to 62 dB | 59.89 dB to 60.28 dB | ss_hot, ff_cold |
-| Gain at 10 Hz, field range | 38 dB to 42 dB | 39.88 dB to 40.11 dB | ss_cold, ff_hot |
-| Upper corner, spike range | ≥ 5 kHz | 7.24 kHz | ss_hot |
-| Lower corner, spike range | 150 Hz to 400 Hz | 289 Hz to 293 Hz | ff_hot, ss_cold |
+| Input noise, 300 Hz to 5 kHz | ≤ 7 µVrms (stretch 4) | 3.60 µVrms | ss_hot |
+| Input noise, 1 Hz to 100 Hz | ≤ 9 µVrms | 2.65 µVrms | ss_cold |
+| Gain at 1 kHz, spike range | 58 dB to 62 dB | 59.90 dB to 60.30 dB | ss_hot, ff_cold |
+| Gain at 10 Hz, field range | 38 dB to 42 dB | 39.88 dB to 40.11 dB | ss_hot, ff_hot |
+| Upper corner, spike range | ≥ 5 kHz | 7.46 kHz | ss_hot |
+| Lower corner, spike range | 150 Hz to 400 Hz | 290 Hz to 294 Hz | ff_hot, ss_cold |
 | Lower corner, field range | ≤ 2 Hz | 0.71 Hz | ff_hot |
-| Upper corner, field range | 100 Hz to 300 Hz | 126 Hz to 176 Hz | ss_cold, ff_hot |
-| THD, 250 µV at 1 kHz | ≤ 1% | 0.11% | ss_cold |
-| Supply power, tt | ≤ 24 µW | 14.8 µW | tt |
-| Sampled gain after power-up | 58 dB to 62 dB | 59.89 dB to 60.29 dB | ss_hot, ff_cold |
-| Field gain after a range change | 38 dB to 42 dB | 39.73 dB | tt |
+| Upper corner, field range | 100 Hz to 300 Hz | 127 Hz to 178 Hz | ss_cold, ff_hot |
+| THD, 250 µV at 1 kHz | ≤ 1% | 0.08% | ss_cold |
+| Supply power, tt | ≤ 24 µW | 15.5 µW | tt |
+| Sampled gain after power-up | 58 dB to 62 dB | 59.90 dB to 60.31 dB | ss_hot, ff_cold |
+| Field gain after a range change | 38 dB to 42 dB | 39.74 dB | tt |
 | Start-up | ≤ 20 ms | 5.4 ms | ff_cold |
-| Phase margin, LNA / with reset on / in preset | ≥ 45° | 84.9° / 80.8° / 55.5° | ff_cold / ff_cold / ss_hot |
-| Phase margin, band stage spike / field | ≥ 45° | 93.6° / 89.7° | ss_hot / ff_cold |
-| Phase margin, buffer | ≥ 45° | 68.3° | ff_cold |
-| Gain at 1 kHz over mismatch, 10 samples | 58 dB to 62 dB | 60.10 dB to 60.17 dB | tt |
-| THD over mismatch, 10 samples | ≤ 1% | 0.13% | ss_cold |
+| Phase margin, LNA / with reset on / in preset | ≥ 45° | 85.2° / 80.8° / 55.5° | ff_cold / ff_cold / ss_hot |
+| Phase margin, band stage spike / field | ≥ 45° | 91.4° / 89.4° | ff_hot / ff_cold |
+| Phase margin, buffer | ≥ 45° | 65.2° | ff_cold |
+| Gain at 1 kHz over mismatch, 10 samples | 58 dB to 62 dB | 60.13 dB to 60.15 dB | tt |
+| THD over mismatch, 10 samples | ≤ 1% | 0.10% | ss_cold |
 
 The drawn core's own row, the LNA's spike-band noise alone on the extracted core (lna_noise in
 `signoff/posta_lna.toml`), reads 3.10 µVrms to 3.56 µVrms over the five corners.
@@ -88,10 +90,13 @@ estimates of a clocked circuit (ngspice has no periodic noise analysis). Gain, T
 highpass, start-up and the range change are transients with the clock running and are taken from
 the held samples. The noise and error model and the controller are not built yet and are listed in `signoff/pending`, which CI prints, so the run ends in SIGNOFF OPEN. The
 project's own rows are in `signoff/posta.toml`. Besides the DC levels of the teraohm nodes (1.08 mV
-worst), the LNA's margins with its reset on and in preset and the field swing at 70 °C (0.93% at
+worst), the LNA's margins with its reset on and in preset and the field swing at 70 °C (0.89% at
 ff_hot), they hold the LNA alone at 0.5 V peak (517 mV with 0.82% THD at ss_hot), its output after
 the reset sequence over 30 mismatch samples at tt and ss_cold (1.57 mV from vcm at most), and its
-recovery from either rail (1.34 mV at most).
+recovery from either rail (1.34 mV at most). A 500 µV spike tone reads 0.28% THD at worst
+(ss_cold). A field potential stored at the LNA's release at either peak reads 0.10% and 0.26% at
+ss_cold, but 2.96% and 2.02% at ff_hot, where the LNA output itself distorts while the stored
+offset decays. That row is on the pending list.
 
 ## 3. Use
 
@@ -118,6 +123,7 @@ Further make targets:
 | `make oppoint` | Vds − Vdsat of every transistor at ss_cold, ss_hot, ff_hot and ff at 1.62 V, 70 °C |
 | `make records` | The recorded runs of the design review cases, in build/records |
 | `make crossings` | Every bench at the 13 crossing corners of reports/crossings.toml, tables in build/crossings (doc/crossings.rst) |
+| `make tone-limit` | Largest tone at 1% THD in each range at the five corners, table in build/tone_limit |
 
 ## 4. Tools
 
