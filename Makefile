@@ -8,7 +8,7 @@ CONFIG  := signoff/posta.toml
 CORE    := signoff/posta_lna.toml
 TABLES  := build/tables
 
-.PHONY: all tables sizing layout channel test unit signoff oppoint records crossings clean
+.PHONY: all tables sizing layout ctrl channel test unit signoff oppoint records crossings clean
 
 all: sizing
 
@@ -33,23 +33,35 @@ layout:
 	$(PYTHON) layout/posta_lna.py --out build/layout
 
 # ------------------------------------------------------------------------------
+#  Controller
+# ------------------------------------------------------------------------------
+
+FLOW_RESULTS := build/flow/results/sky130hd/posta_ctrl/base
+
+# routed standard cells, converted for the channel benches
+ctrl:
+	flow/run_flow.sh build/flow
+	$(PYTHON) -m posta.ctrl_netlist --verilog $(FLOW_RESULTS)/6_final.v \
+	    --spef $(FLOW_RESULTS)/6_final.spef --out build/ctrl/posta_ctrl.spice
+
+# ------------------------------------------------------------------------------
 #  Main job and tests
 # ------------------------------------------------------------------------------
 
 # whole channel at the typical corner
-channel: layout
+channel: layout ctrl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout ctrl
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 
-test: sizing unit layout signoff
+test: sizing unit layout ctrl signoff
 
 # ------------------------------------------------------------------------------
 #  Reports outside CI

@@ -27,8 +27,8 @@ Rrstb rstb_drive rst_bpf 1k
 Rpre  pre_drive  rst_pre 1k
 
 XBIAS ibias ib_lna ib_buf tail_s tail_f vcm vrst vdd 0 posta_bias
-XCLK  clk mode rst_lna rst_bpf rst_pre vrst ph1 ph1b ph2 ph2b m mb rb rbb es esb rstg
-+     pre preb vdd 0 posta_clkgen
+XCLK  clk mode rst_lna rst_bpf rst_pre rst_bpf vrst ph1 ph1b ph2 ph2b m mb rb rbb pk pkb
++     es esb rstg pre preb vdd 0 posta_clkgen
 
 * ------------------------------------------------------------------------------
 *  LNA behind the electrode, band stage as its load
@@ -37,7 +37,7 @@ XCLK  clk mode rst_lna rst_bpf rst_pre vrst ph1 ph1b ph2 ph2b m mb rb rbb es esb
 Vsrc  tissue 0 dc 0 ac 1
 XEL   tissue vin bench_electrode
 XLNA  vin 0 lna_out vcm ib_lna rstg pre preb vdd 0 posta_lna
-XBPF  lna_out vcm bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb
+XBPF  lna_out vcm bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb pk pkb
 +     vdd 0 posta_bpf
 Cw_lna_out lna_out 0 20f
 

@@ -5,7 +5,7 @@
 Vi   x vout dc 0 ac {inject_voltage}
 Ii   0 x dc 0 ac {1-inject_voltage}
 XLNA vin 0 lna_out vcm ib_lna rstg pre preb vdd 0 posta_lna
-XBPF lna_out vcm bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb
+XBPF lna_out vcm bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb pk pkb
 +    vdd 0 posta_bpf
 XOTA bpf_out vout x ib_buf vdd 0 posta_buf_ota
 

@@ -6,7 +6,7 @@ Vi   x lna_out dc 0 ac {inject_voltage}
 Ii   0 x dc 0 ac {1-inject_voltage}
 XOTA inp inn x ib_lna pre preb vdd 0 posta_lna_ota
 XFB  vin 0 inp inn lna_out vcm rstg pre vdd 0 posta_lna_fb
-XBPF lna_out vcm bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb
+XBPF lna_out vcm bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb pk pkb
 +    vdd 0 posta_bpf
 XBUF bpf_out vout ib_buf vdd 0 posta_buf
 

@@ -2,17 +2,19 @@
 *  posta_bpf_fb.spice    Band-stage capacitor network and switches
 * ==============================================================================
 
-.subckt posta_bpf_fb in vcm_lna sn out vcm ph1 ph1b ph2 ph2b m mb rb rbb vdd vss
+.subckt posta_bpf_fb in vcm_lna sn out vcm ph1 ph1b ph2 ph2b m mb rb rbb pk pkb vdd vss
 
 * ------------------------------------------------------------------------------
 *  Input plate
 * ------------------------------------------------------------------------------
 
-* The plate is parked on vcm_lna during reset, so the field potential present
-* at that instant is not stored on Cin2.
-XI1   ip  rbb  in      vss sky130_fd_pr__nfet_01v8_lvt  W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI2   ip  rb   in      vdd sky130_fd_pr__pfet_01v8      W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI3   ip  rb   vcm_lna vss sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The plate is parked on vcm_lna (pk) at power-up and through the reset of a
+* change to the field range, so the field potential of that instant is not
+* stored on Cin2. A change to the spike range leaves it on the LNA output,
+* because a parked plate would ask the stage for ten times a field peak.
+XI1   ip  pkb  in      vss sky130_fd_pr__nfet_01v8_lvt  W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2   ip  pk   in      vdd sky130_fd_pr__pfet_01v8      W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI3   ip  pk   vcm_lna vss sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cin2, ten 1 pF units
 XC1   sn  ip  sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21

@@ -44,8 +44,8 @@ Cw_n2 n2 vss 3f
 *  Clock generator
 * ------------------------------------------------------------------------------
 
-.subckt posta_clkgen clk mode rst_lna rst_bpf rst_pre vrst ph1 ph1b ph2 ph2b m mb rb rbb
-+ es esb rstg pre preb vdd vss
+.subckt posta_clkgen clk mode rst_lna rst_bpf rst_pre park vrst ph1 ph1b ph2 ph2b m mb rb rbb
++ pk pkb es esb rstg pre preb vdd vss
 
 * clock input
 XIC1 clk  clkb  vdd vss posta_clkgen_inv
@@ -56,6 +56,10 @@ XIM1 mode mb    vdd vss posta_clkgen_inv
 XIM2 mb   m     vdd vss posta_clkgen_inv
 XIR1 rst_bpf rbb vdd vss posta_clkgen_inv
 XIR2 rbb  rb    vdd vss posta_clkgen_inv
+
+* band-stage input plate on vcm_lna
+XIK1 park pkb   vdd vss posta_clkgen_inv
+XIK2 pkb  pk    vdd vss posta_clkgen_inv
 
 * spike tail enable, on in the spike range and through a band-stage reset
 XNE  mode rst_bpf esb vdd vss posta_clkgen_nor2
@@ -91,6 +95,8 @@ Cw_m    m    vss 15f
 Cw_mb   mb   vss 15f
 Cw_rb   rb   vss 15f
 Cw_rbb  rbb  vss 15f
+Cw_pk   pk   vss 10f
+Cw_pkb  pkb  vss 10f
 Cw_es   es   vss 5f
 Cw_esb  esb  vss 5f
 Cw_rstg rstg vss 10f

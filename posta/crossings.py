@@ -37,7 +37,8 @@ def read_config(path, seen=None):
         benches += more[0]
         rows += more[1]
         corners += [(corner, False) for corner, _ in more[2]]
-    benches += [bench["name"] for bench in data.get("bench", [])]
+    # a command that no corner bears on has no crossing
+    benches += [bench["name"] for bench in data.get("bench", []) if "no_corners" not in bench]
     rows += data.get("spec", [])
     corners += [(corner["name"], True) for corner in data.get("corner", [])]
     return benches, rows, corners

@@ -57,6 +57,11 @@ def falling_edges(time, clock, threshold):
     return t0 + (v0 - threshold) * (t1 - t0) / (v0 - v1)
 
 
+def rising_edges(time, values, threshold):
+    """Times at which a signal rises through the threshold, interpolated."""
+    return falling_edges(time, -np.asarray(values, float), -threshold)
+
+
 def held_samples(time, clock, held, threshold, delay, start=0.0):
     """Values of the sampling capacitor a fixed delay after each falling clock
     edge (the sampler opens there), from the time start on."""
@@ -86,6 +91,15 @@ def harmonic_fit(time, values, frequency, harmonics=1):
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
     amplitudes = solution[1::2] + 1j * solution[2::2]
     return solution[0], amplitudes
+
+
+def harmonic_values(time, offset, amplitudes, frequency):
+    """The waveform of a harmonic_fit result at the given times."""
+    time = np.asarray(time, float)
+    values = np.full_like(time, offset)
+    for k, amplitude in enumerate(amplitudes, start=1):
+        values += np.imag(amplitude * np.exp(2j * np.pi * k * frequency * time))
+    return values
 
 
 def thd_percent(time, values, frequency, highest=9):

@@ -15,6 +15,29 @@ TONE_HZ = 1e3
 FIELD_HZ = 40.0
 MULTITONE_HZ = np.arange(100.0, 3001.0, 100.0)
 
+# Controller pins as the bench writes them, and the cycles between its
+# events: the two synchroniser stages and 32 cycles of preset, 32 of settle,
+# 16 of band-stage reset with the plate parked for the field range alone,
+# and a wait of 64 or 192 cycles before valid.
+CTRL_PINS = ["rst_n", "mode", "mode_sync", "rst_pre", "rst_lna", "rst_bpf", "park", "valid"]
+CTRL_EXPECTED = {
+    "preset_cycles": 34,
+    "settle_cycles": 32,
+    "powerup_wait_cycles": 64,
+    "field_delay_cycles": 3,
+    "field_reset_cycles": 16,
+    "field_park_cycles": 16,
+    "field_wait_cycles": 192,
+    "spike_reset_cycles": 16,
+    "spike_park_cycles": 0,
+    "spike_wait_cycles": 64,
+    "mode_errors": 0,
+}
+
+# settled response after a range change
+SETTLED_AFTER = 10e-3
+OFF_LIMIT = 10e-3
+
 
 def emit(name, value):
     print(f"{name} = {value:.6g}")
@@ -134,6 +157,85 @@ def channel_modes(folder):
     emit("field_thd_pct", measure.thd_percent(edges, samples, FIELD_HZ, 5))
 
 
+def modes_spike(folder):
+    """Band-stage output after a change to the spike range, against its
+    settled response to the field tone."""
+    time, (clock, out, vcm, valid, reset) = measure.read_wrdata(folder / "tran.txt", 5)
+    rises = measure.rising_edges(time, reset, vdd() / 2)
+    if rises.size == 0:
+        raise measure.MeasureError("the band stage is never reset after power-up")
+    change = rises[-1]
+    ready = measure.rising_edges(time, valid, vdd() / 2)
+    ready = ready[ready > change]
+    if ready.size == 0:
+        raise measure.MeasureError("valid does not rise after the change")
+    ready = ready[0]
+
+    edges = measure.falling_edges(time, clock, vdd() / 2)
+    edges = edges[edges >= ready]
+    relative = np.interp(edges, time, out - vcm)
+    settled = edges >= ready + SETTLED_AFTER
+    offset, amplitudes = measure.harmonic_fit(edges[settled], relative[settled], FIELD_HZ, 3)
+    error = relative - measure.harmonic_values(edges, offset, amplitudes, FIELD_HZ)
+
+    during = (time >= change) & (time < ready)
+    emit("valid_ms", 1e3 * (ready - change))
+    emit("off_cycles", np.count_nonzero(np.abs(error) > OFF_LIMIT))
+    emit("worst_mv", 1e3 * np.max(np.abs(relative)))
+    emit("worst_change_mv", 1e3 * np.max(np.abs((out - vcm)[during])))
+
+
+def ctrl_cells(folder):
+    """Phase lengths of the controller in clock cycles, from the outputs
+    sampled in the middle of each cycle."""
+    time, values = measure.read_wrdata(folder / "ctrl.txt", 9)
+    clock, pins = values[0], values[1:]
+    edges = measure.falling_edges(time, clock, vdd() / 2)
+    bits = {name: np.interp(edges, time, pin) > vdd() / 2 for name, pin in zip(CTRL_PINS, pins)}
+    figures = ctrl_phases(bits)
+    for name, value in figures.items():
+        emit(name, value)
+    emit("sequence_errors", sum(figures[name] != value for name, value in CTRL_EXPECTED.items()))
+
+
+def ctrl_phases(bits):
+    """Cycles between the controller's events, from one boolean a cycle for
+    each pin. The range changes to field and then back to spike."""
+    def first(name, level, after=0):
+        found = np.nonzero(bits[name][after:] == level)[0]
+        if found.size == 0:
+            raise measure.MeasureError(f"{name} never goes {int(level)} after cycle {after}")
+        return after + found[0]
+
+    release = first("rst_n", True)
+    preset_end = first("rst_pre", False, release)
+    settle_end = first("rst_lna", False, preset_end)
+    spike_valid = first("valid", True, settle_end)
+    to_field = first("mode", False, spike_valid)
+    field_reset = first("rst_bpf", True, to_field)
+    field_reset_end = first("rst_bpf", False, field_reset)
+    field_valid = first("valid", True, field_reset_end)
+    to_spike = first("mode", True, field_valid)
+    spike_reset = first("rst_bpf", True, to_spike)
+    spike_reset_end = first("rst_bpf", False, spike_reset)
+    last_valid = first("valid", True, spike_reset_end)
+
+    return {
+        "preset_cycles": preset_end - release,
+        "settle_cycles": settle_end - preset_end,
+        "powerup_wait_cycles": spike_valid - settle_end,
+        "field_delay_cycles": field_reset - to_field,
+        "field_reset_cycles": field_reset_end - field_reset,
+        "field_park_cycles": int(np.count_nonzero(bits["park"][field_reset:field_reset_end])),
+        "field_wait_cycles": field_valid - field_reset_end,
+        "spike_reset_cycles": spike_reset_end - spike_reset,
+        "spike_park_cycles": int(np.count_nonzero(bits["park"][spike_reset:spike_reset_end])),
+        "spike_wait_cycles": last_valid - spike_reset_end,
+        "mode_errors": int(np.count_nonzero(bits["mode_sync"][field_reset:last_valid]
+                                            != bits["mode"][field_reset - 3:last_valid - 3])),
+    }
+
+
 def field_hot(folder):
     frequency = float(os.environ.get("SIGNOFF_FIELD_HZ", "10"))
     time, (lna, out, vcm, source) = measure.read_wrdata(folder / "levels.txt", 4)
@@ -171,6 +273,8 @@ BENCHES = {
     "sweep_spike": sweep_spike,
     "channel": channel,
     "channel_modes": channel_modes,
+    "modes_spike": modes_spike,
+    "ctrl_cells": ctrl_cells,
 }
 
 

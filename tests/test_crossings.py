@@ -105,3 +105,13 @@ def test_own_corners_only(tmp_path):
     assert crossings.read_config(config)[0] == ["ac_field"]
     with pytest.raises(FileNotFoundError):
         crossings.read_config(tmp_path / "missing.toml")
+
+
+def test_commands_without_corners_are_left_out(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text('[[bench]]\nname = "ac_field"\ndeck = "a.sp"\n\n'
+                      '[[bench]]\nname = "ctrl_flow"\ncommand = "run"\nno_corners = "no corner"\n\n'
+                      '[[corner]]\nname = "ss_cold_rclow"\nprocess = "ss"\n')
+    benches, _, corners = crossings.read_config(config)
+    assert benches == ["ac_field"]
+    assert crossings.crossings(config) == ["ss_cold_rclow"]

@@ -218,3 +218,16 @@ def test_read_wrdata_garbled(tmp_path, text):
 def test_read_wrdata_missing(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "none.txt", 1)
+
+
+def test_rising_edges_interpolate_and_ignore_falls():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.0, 0.0, 0.5, 1.5])
+    assert measure.rising_edges(time, values, 0.75) == pytest.approx([0.75, 3.25])
+
+
+def test_harmonic_values_rebuild_the_fit():
+    time = np.linspace(0, 0.1, 2001)
+    values = 0.2 + 0.5 * np.sin(2 * np.pi * 40 * time + 0.3) - 0.05 * np.cos(2 * np.pi * 80 * time)
+    offset, amplitudes = measure.harmonic_fit(time, values, 40.0, 3)
+    assert measure.harmonic_values(time, offset, amplitudes, 40.0) == pytest.approx(values, abs=1e-9)

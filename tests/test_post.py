@@ -112,3 +112,92 @@ def test_garbled_file_fails(folder, capsys):
 
 def test_unknown_bench_fails(folder):
     assert post.main(["post", "nothing"]) == 2
+
+
+def modes_spike_data(time, sign=1.0):
+    ready = 35.2e-3
+    change = 32.0e-3
+    vcm = np.full_like(time, 0.9)
+    tone = 0.1 * np.sin(2 * np.pi * 40 * time)
+    transient = np.where(time >= ready, sign * 0.05 * np.exp(-(time - ready) / 1e-3), 0.0)
+    out = vcm + tone + transient
+    valid = np.where(time >= ready, VDD, 0.0)
+    reset = np.where((time < 3.3e-3) | ((time >= change) & (time < change + 0.8e-3)), VDD, 0.0)
+    return [clock(time), out, vcm, valid, reset]
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_modes_spike_counts_cycles_off(folder, capsys, sign):
+    time = np.arange(0, 75e-3, 1e-6)
+    write_columns(folder / "tran.txt", time, modes_spike_data(time, sign))
+    assert post.main(["post", "modes_spike"]) == 0
+    result = figures(capsys)
+    assert result["valid_ms"] == pytest.approx(3.2, abs=0.01)
+    # 0.05 exp(-t / 1 ms) is above 10 mV for 1.61 ms, the first 32 samples
+    assert result["off_cycles"] == 32
+    edges = 35.2e-3 + 25e-6 + 50e-6 * np.arange(790)
+    relative = 0.1 * np.sin(2 * np.pi * 40 * edges) + sign * 0.05 * np.exp(-(edges - 35.2e-3) / 1e-3)
+    assert result["worst_mv"] == pytest.approx(1e3 * np.max(np.abs(relative)), rel=1e-3)
+    # the tone between the change and valid, 0.1 V at 40 Hz from 32 ms
+    assert result["worst_change_mv"] == pytest.approx(100 * np.sin(2 * np.pi * 40 * 32e-3), rel=1e-3)
+
+
+def test_modes_spike_without_valid_fails(folder, capsys):
+    time = np.arange(0, 75e-3, 1e-6)
+    vectors = modes_spike_data(time)
+    vectors[3] = np.zeros_like(time)
+    write_columns(folder / "tran.txt", time, vectors)
+    assert post.main(["post", "modes_spike"]) == 1
+
+
+def ctrl_bits(spike_park=0, wait=64):
+    """One boolean a cycle for each controller pin, in the expected sequence."""
+    cycles = 700
+    bits = {name: np.zeros(cycles, bool) for name in post.CTRL_PINS}
+    bits["rst_n"][2:] = True
+    bits["rst_pre"][:2 + 34] = True
+    bits["rst_lna"][:2 + 66] = True
+    bits["rst_bpf"][:68] = True
+    bits["park"][:68] = True
+    bits["valid"][68 + wait:140] = True
+    bits["mode"][:] = True
+    bits["mode"][140:400] = False
+    bits["mode_sync"][:] = True
+    bits["mode_sync"][143:403] = False
+    bits["rst_bpf"][143:159] = True
+    bits["park"][143:159] = True
+    bits["valid"][159 + 192:400] = True
+    bits["rst_bpf"][403:419] = True
+    bits["park"][403:403 + spike_park] = True
+    bits["valid"][419 + 64:] = True
+    return bits
+
+
+def test_ctrl_phases_of_the_expected_sequence():
+    phases = post.ctrl_phases(ctrl_bits())
+    assert phases == post.CTRL_EXPECTED
+
+
+def test_ctrl_phases_catch_a_parked_spike_change_and_a_short_wait():
+    assert post.ctrl_phases(ctrl_bits(spike_park=16))["spike_park_cycles"] == 16
+    assert post.ctrl_phases(ctrl_bits(wait=63))["powerup_wait_cycles"] == 63
+
+
+def test_ctrl_phases_without_a_change_fail():
+    bits = ctrl_bits()
+    bits["mode"][:] = True
+    with pytest.raises(post.measure.MeasureError):
+        post.ctrl_phases(bits)
+
+
+def test_ctrl_cells_counts_errors(folder, capsys):
+    bits = ctrl_bits(spike_park=16)
+    time = np.arange(0, 700 * 50e-6, 1e-6)
+    index = np.minimum((time // 50e-6).astype(int), 699)
+    pins = [np.where(bits[name][index], VDD, 0.0) for name in post.CTRL_PINS]
+    # pins change at the rising edge, and the clock falls mid-cycle
+    write_columns(folder / "ctrl.txt", time, [clock(time), *pins])
+    assert post.main(["post", "ctrl_cells"]) == 0
+    result = figures(capsys)
+    assert result["spike_park_cycles"] == 16
+    assert result["sequence_errors"] == 1

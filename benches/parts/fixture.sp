@@ -21,5 +21,6 @@ Rrstl   rstl_drive rst_lna 1k
 Rrstb   rstb_drive rst_bpf 1k
 Rpre    pre_drive  rst_pre 1k
 
-XDUT vin 0 vout mode rst_lna rst_bpf rst_pre clk ibias vcm vdd 0 posta_core
+* the band-stage plate is parked through every band-stage reset
+XDUT vin 0 vout mode rst_lna rst_bpf rst_pre rst_bpf clk ibias vcm vdd 0 posta_core
 XSAM vout clk held vdds 0 bench_sampler

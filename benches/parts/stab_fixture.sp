@@ -28,8 +28,8 @@ Rrstb rstb_drive rst_bpf 1k
 Rpre  pre_drive  rst_pre 1k
 
 XBIAS ibias ib_lna ib_buf tail_s tail_f vcm vrst vdd 0 posta_bias
-XCLK  clk mode rst_lna rst_bpf rst_pre vrst ph1 ph1b ph2 ph2b m mb rb rbb es esb rstg
-+     pre preb vdd 0 posta_clkgen
+XCLK  clk mode rst_lna rst_bpf rst_pre rst_bpf vrst ph1 ph1b ph2 ph2b m mb rb rbb pk pkb
++     es esb rstg pre preb vdd 0 posta_clkgen
 XSAM  vout clk held vdds 0 bench_sampler
 
 * core wire loads

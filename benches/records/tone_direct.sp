@@ -18,7 +18,7 @@ Rmode mode_drive mode    1k
 Rrstl rstl_drive rst_lna 1k
 Rrstb rstb_drive rst_bpf 1k
 Rpre  pre_drive  rst_pre 1k
-XDUT  vin 0 vout mode rst_lna rst_bpf rst_pre clk ibias vcm vdd 0 posta_core
+XDUT  vin 0 vout mode rst_lna rst_bpf rst_pre rst_bpf clk ibias vcm vdd 0 posta_core
 
 .control
 set num_threads=1
