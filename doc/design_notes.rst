@@ -208,3 +208,24 @@ bias units of that revision made each transient about twice as long (tone_spike 
 180 s against 91 s with m). The bias units went back to m (Section 4.5), and the benches'
 minutes were set from timed runs under load (6, 8, 8 and 20), in which the clean CI run finished
 the channel's rows in 553 s on 8 cores.
+
+5. Controller
+=============
+
+5.1 Standard-cell controller too slow for the channel benches
+-------------------------------------------------------------
+The routed controller (rtl/posta_ctrl.sv through flow/run_flow.sh) first held 1450 kit transistors,
+and every one of them is a BSIM4 instance with its body resistor network, so the matrix grew to about
+7800 equations. A 0.6 ms run of the controller alone took 27.6 s at tt (789 time points, 7.4 Newton
+iterations each, two thirds of the time in device loading), and channel at tt with the controller did
+not finish within its 8 minutes. KLU cut a run to 18.6 s. The flow now synthesises for area, keeps
+the state binary, leaves the ports unbuffered and builds the clock tree from clkbuf_2 without dummy
+loads, which brings the block to 1124 transistors. channel at tt still ran past its 8 minutes with
+KLU, so channel and channel_modes keep driving posta_core until the controller is fast enough.
+
+5.2 Standard-cell controller restarting its sequence
+----------------------------------------------------
+In ctrl_cells at tt (23 ms from a supply ramp, one sample), the 1124-transistor netlist released
+rst_pre at 4.35 ms instead of 1.80 ms, asserted it again at 5.38 ms and never released rst_lna. The
+same routed netlist passes the model bench in Icarus with no failure, so the fault is electrical and
+not logical. The cause is not found yet.

@@ -27,6 +27,7 @@ RUNS = [
     ("r4_peak_ss_cold",   RECORDS, "channel_modes", "ss_cold", [], "R4, change at a peak"),
     ("r4_zero_tt",        RECORDS, "channel_modes", "tt",      ["t_change=12.5m"], "R4, change at a zero crossing"),
     ("r4_zero_ss_cold",   RECORDS, "channel_modes", "ss_cold", ["t_change=12.5m"], "R4, change at a zero crossing"),
+    ("ctrl_cells_tt",     RECORDS, "ctrl_cells",    "tt",      [], "controller standard cells, sequence"),
     ("r21_peak_tt",       RECORDS, "modes_spike",   "tt",      [], "R21, field-to-spike change at a peak"),
     ("r21_peak_ss_cold",  RECORDS, "modes_spike",   "ss_cold", [], "R21, field-to-spike change at a peak"),
     ("r5_ss_cold",        RECORDS, "buf_range",     "ss_cold", [], "R5, buffer input range"),

@@ -86,12 +86,31 @@ takes over from its gm-C pole. No row covers that region.
 The noise, AC and stability rows hold the sampling clock still, so in the spike range they are
 estimates of a clocked circuit (ngspice has no periodic noise analysis). Gain, THD, the spike
 highpass, start-up and the range change are transients with the clock running and are taken from
-the held samples. The noise and error model and the controller are not built yet and are listed in `signoff/pending`, which CI prints, so the run ends in SIGNOFF OPEN. The
+the held samples. The noise and error model is not built yet, and the controller is not yet simulated in the channel benches. Both are listed in `signoff/pending`, which CI prints, so the run ends in SIGNOFF OPEN. The
 project's own rows are in `signoff/posta.toml`. Besides the DC levels of the teraohm nodes (1.08 mV
 worst), the LNA's margins with its reset on and in preset and the field swing at 70 °C (0.93% at
 ff_hot), they hold the LNA alone at 0.5 V peak (517 mV with 0.82% THD at ss_hot), its output after
 the reset sequence over 30 mismatch samples at tt and ss_cold (1.57 mV from vcm at most), and its
 recovery from either rail (1.34 mV at most).
+
+The controller (`rtl/posta_ctrl.sv`) synchronises rst_n and mode to clk and drives the resets of
+the core. The table below gives its phases in clock cycles.
+
+| Phase | Length | rst_pre | rst_lna | rst_bpf | park | valid |
+|---|---|---|---|---|---|---|
+| Preset | from rst_n low to 32 cycles after the synchronised release | 1 | 1 | 1 | 1 | 0 |
+| Settle | 32 cycles | 0 | 1 | 1 | 1 | 0 |
+| Change to the field range | 16 cycles | 0 | 0 | 1 | 1 | 0 |
+| Change to the spike range | 16 cycles | 0 | 0 | 1 | 0 | 0 |
+| Run | until rst_n or mode changes | 0 | 0 | 0 | 0 | 1 after 64 cycles (spike) or 192 (field) |
+
+park holds the band stage's input plate on vcm_lna. It is left low for a change to the spike range,
+because a plate parked at a field peak would ask the stage for ten times that peak. A change of mode
+during a band-stage reset restarts it. The project rows of the logic are ctrl_bench (the model bench
+and the reset test in Icarus, on the RTL and on a gate netlist of the typical library, with no
+failure and no unknown output) and ctrl_flow (the stock OpenROAD flow for sky130hd, timed at the
+ss −40 °C 1.60 V and ff −40 °C 1.95 V libraries with a 5% derate). In the first run the routed block
+met setup with 39997 ns of slack and hold with 0.13 ns, with no routing or antenna violation.
 
 ## 3. Use
 
@@ -113,6 +132,7 @@ Further make targets:
 
 | Target | What it does |
 |---|---|
+| `make ctrl` | The controller through the OpenROAD flow (build/flow) and its routed netlist as kit standard cells for ngspice (build/ctrl) |
 | `make tables` | Device tables of pfet_01v8, pfet_01v8_lvt, nfet_01v8 and nfet_01v8_lvt at the five corners, in build/tables |
 | `make sizing` | Closed-form LNA sizing from the tables, printing sizes and predicted noise |
 | `make oppoint` | Vds − Vdsat of every transistor at ss_cold, ss_hot, ff_hot and ff at 1.62 V, 70 °C |
