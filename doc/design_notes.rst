@@ -229,3 +229,13 @@ In ctrl_cells at tt (23 ms from a supply ramp, one sample), the 1124-transistor 
 rst_pre at 4.35 ms instead of 1.80 ms, asserted it again at 5.38 ms and never released rst_lna. The
 same routed netlist passes the model bench in Icarus with no failure, so the fault is electrical and
 not logical. The cause is not found yet.
+
+5.3 Band-stage plate on a change to the spike range
+---------------------------------------------------
+The plate of Cin2 was parked on vcm_lna through every band-stage reset, which rails the stage when
+the range changes to spike at a field peak. It is now parked only at power-up and for a change to
+the field range (park). The record modes_spike_core (reports/records.toml, schematic leaves, core
+driven in the controller's sequence, 5 mVpp at 40 Hz, change at the 31.25 ms peak) gave no held
+sample more than 10 mV off the settled response after valid rose, at tt and ss_cold. The band-stage
+output stayed within 274 mV (tt) and 267 mV (ss_cold) of vcm between the change and valid, and
+within 349 mV and 339 mV after valid, where the 40 Hz tone passes the spike highpass.
