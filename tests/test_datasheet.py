@@ -23,6 +23,9 @@ def test_read_values_corners_and_samples():
     assert [item.value for item in found["noise_spike"]] == [3.29, 3.59, 3.10]
     samples = found["lna_center_mc"]
     assert [(item.corner, item.sample) for item in samples] == [("tt", 1), ("tt", 2), ("ss_cold", 1)]
+    swept = found["field_swing_peak"]
+    assert [(item.corner, item.point) for item in swept] == [("ss_cold", "t_reset=25m"), ("ss_cold", "t_reset=75m")]
+    assert datasheet.at_corner(swept, "ss_cold") == "0.095 to 0.26 (2)"
 
 
 @pytest.mark.parametrize("text, message", [
@@ -58,6 +61,10 @@ def test_worst_of_a_range_gives_both_ends():
     assert datasheet.worst(GAIN, found) == ("39.88 to 40.11", "ss_cold, ff_hot")
 
 
+def test_worst_of_a_range_at_one_value():
+    assert datasheet.worst(GAIN, values(("tt", 39.74))) == ("39.74", "tt")
+
+
 def test_worst_without_figures_fails():
     with pytest.raises(ValueError):
         datasheet.worst(NOISE, [])
@@ -79,9 +86,11 @@ def test_at_corner_single_and_samples():
 
 def test_results_table_lists_unmeasured_rows():
     found = datasheet.read_values(CASES / "values_small.csv")
-    lines = datasheet.results(found, [NOISE, {"name": "model_agree", "max": 1.5, "about": "Model"}])
-    assert "| Input noise | ≤ 7 uVrms | 3.59 uVrms | ss_hot | met |" in lines
-    assert "| Model | ≤ 1.5 | not measured | | |" in lines
+    noise = {**NOISE, "figure": "noise_spike.vn_uvrms"}
+    model = {"name": "model_agree", "figure": "model.agree_db", "max": 1.5, "about": "Model"}
+    lines = datasheet.results(found, [noise, model], "extracted LNA")
+    assert "| Input noise | ≤ 7 uVrms | 3.59 uVrms | ss_hot | met | extracted LNA |" in lines
+    assert "| Model | ≤ 1.5 | not measured | | | model |" in lines
 
 
 def test_limit_text_needs_a_limit():

@@ -1,0 +1,141 @@
+==========================================
+Posta Two-Range Neural Recording Channel
+==========================================
+
+1. Description
+==============
+
+Posta amplifies the signal of one probe electrode for the chip's shared SAR sampler, on SKY130 1.8 V
+devices. The mode pin selects the spike range (60 dB from about 300 Hz to beyond 5 kHz) or the
+field-potential range (40 dB from below 2 Hz to about 150 Hz). The input-referred noise in the spike
+band is about 3.5 µVrms. The channel runs from 1.62 V to 1.98 V over 0 °C to 70 °C, and takes its
+bias current, mid-rail reference and sampling clock from the chip.
+
+The signal path has three stages. A low-noise amplifier (LNA) of 40 dB is a PMOS-pair two-stage
+Miller OTA in capacitive feedback (Cin 16.3 pF, Cf 0.15 pF) with pseudo-resistors across Cf. A
+band-setting stage adds 20 dB in the spike range, where a switched-capacitor resistor clocked by the
+sampling clock sets the highpass, or 0 dB in the field range. A two-stage buffer with complementary
+inputs drives the sampling capacitor. A controller sequences the resets at power-up and at every
+change of range. The LNA core is drawn, and every figure of the channel below is simulated with the
+LNA's two leaves extracted from that layout.
+
+2. Block diagram
+================
+
+The figure below shows the blocks and the signals between them.
+
+::
+
+   tissue ─┤200 pF├─ vin ─[ LNA 40 dB ]─ lna_out ─[ band stage 20/0 dB ]─[ buffer ]─ vout ─/TG─┬─ 2 pF
+                    vrefel    ▲   ▲                  ▲     ▲      ▲                        clk
+                           rstg  pre                mode  ph1/2  rst_bpf, park
+   ibias ─[ posta_bias ]─ tails, vrst, vcm_lna        [ posta_clkgen ]
+   clk, rst_n, mode ─[ posta_ctrl ]─ rst_pre, rst_lna, rst_bpf, park, mode_sync, valid
+
+3. Pins
+=======
+
+The table lists the pins of posta_channel, the channel with its controller.
+
+==========  =========  ==========================================================================
+Pin         Direction  Function
+==========  =========  ==========================================================================
+vin         input      Electrode, through its 200 pF coupling
+vrefel      input      Electrode reference
+vout        output     Buffered output to the sampler, about vcm
+mode        input      1 selects the spike range, 0 the field range, synchronised to clk
+rst_n       input      Active-low reset, asynchronous assertion
+clk         input      Sampling clock, 20 kHz, also clocks the spike-range highpass
+ibias       input      Bias current, 500 nA into the pin
+vcm         input      Mid-rail reference, vdd/2
+valid       output     High when the output has settled after the last reset
+vdd, vss    supply     1.62 V to 1.98 V
+==========  =========  ==========================================================================
+
+posta_core is the same channel without its controller. Its pins mode, rst_pre, rst_lna, rst_bpf and
+park take the controller's outputs, and the analog benches drive them directly.
+
+4. Reset and valid timing
+=========================
+
+The controller synchronises rst_n and mode to clk and runs the phases in the table.
+
+=========  ==============================================  =======  =======  =======  ====  =====
+Phase      Length                                          rst_pre  rst_lna  rst_bpf  park  valid
+=========  ==============================================  =======  =======  =======  ====  =====
+Preset     rst_n low, then 32 cycles after its release     1        1        1        1     0
+Settle     32 cycles                                       0        1        1        1     0
+Band       16 cycles after a change of range               0        0        1        note  0
+Run        until rst_n or mode changes                     0        0        0        0     note
+=========  ==============================================  =======  =======  =======  ====  =====
+
+In the preset the LNA auto-zeroes: strong switches join inp to vcm and inn to the LNA output, and
+the preset's own compensation keeps that unity loop stable. The settle phase leaves only the weak
+reset switches of about 1 GΩ across Cf, which remove the charge that the preset switches leave. A
+change of range resets the band stage alone. The band-stage input plate is parked on vcm_lna (park
+high) for a change to the field range, and stays on the LNA output for a change to the spike range,
+so that a field potential present at the change is taken up by the stage's input capacitor. valid
+rises 64 cycles after the last reset in the spike range and 192 cycles after it in the field range.
+A change of mode or rst_n during a sequence restarts it from the phase that the change calls for.
+
+A field potential present when the LNA reset ends is stored on Cf and decays with the LNA's R·Cf,
+over minutes at 0 °C and within a second at 70 °C.
+
+5. Electrical characteristics
+=============================
+
+The figures below are the sign-off run's, at the five corners of the table.
+
+=======  =======  ======  ======  ===============
+Corner   Process  Supply  Temp.   Res. and cap.
+=======  =======  ======  ======  ===============
+tt       tt       1.8 V   27 °C   typical
+ss_cold  ss       1.62 V  0 °C    high
+ss_hot   ss       1.62 V  70 °C   high
+ff_hot   ff       1.98 V  70 °C   low
+ff_cold  ff       1.98 V  0 °C    low
+=======  =======  ======  ======  ===============
+
+.. datasheet tables start
+
+.. datasheet tables end
+
+The noise, AC and stability rows hold the sampling clock still. ngspice has no periodic noise
+analysis, so the spike-range noise is an estimate of the clocked circuit from .noise with the
+switched-capacitor resistor frozen in one phase. Gain, THD, the spike highpass, start-up and the
+range change are transient runs with the clock running, measured on the held samples.
+
+In the field range the response flattens near 28 dB above 1 kHz, where the band stage's capacitive
+feedthrough into its load takes over from its gm-C pole. No row covers that region, and the sampler
+must not rely on the field range to reject it.
+
+6. Noise model against the transistors
+======================================
+
+The model (posta/model.py) evaluates the LNA's output noise in the form of Kim and Kim (Noise
+Performance Design of CMOS Preamplifier for the Active Semiconductor Neural Probe, Sections II-B and
+II-C), with its parameters from block runs at each corner. Its figures are the rows model_agree and
+model_snr_stretch of Table 5.1.
+
+7. Largest signals
+==================
+
+The rows thd_spike (250 µV) and thd_spike_swing (500 µV) of Table 5.1 give the THD of a 1 kHz tone in
+the spike range, and field_swing_hot and field_swing_peak that of a 5 mVpp, 10 Hz field potential.
+``make tone-limit`` searches the largest tone at 1% THD in each range at each corner.
+
+8. Curves
+=========
+
+The curves come from the tt runs of the sign-off run of Section 5, drawn by ``posta.plots``, with the
+LNA leaves extracted and the other blocks from their schematics.
+
+.. image:: plots/spike_response.png
+
+.. image:: plots/field_response.png
+
+.. image:: plots/noise.png
+
+.. image:: plots/modes.png
+
+.. image:: plots/lna_layout.png

@@ -53,6 +53,8 @@ posta_lna_fb) are simulated from their extracted layout, and the bias, clock gen
 and buffer from their schematics with junction areas and estimated wire loads. The mismatch rows
 use fixed-seed samples at the corners that the limits name.
 
+<!-- results table start -->
+
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | Input noise, 300 Hz to 5 kHz | ≤ 7 µVrms (stretch 4) | 3.60 µVrms | ss_hot |
@@ -73,6 +75,8 @@ use fixed-seed samples at the corners that the limits name.
 | Phase margin, buffer | ≥ 45° | 65.2° | ff_cold |
 | Gain at 1 kHz over mismatch, 10 samples | 58 dB to 62 dB | 60.13 dB to 60.15 dB | tt |
 | THD over mismatch, 10 samples | ≤ 1% | 0.10% | ss_cold |
+
+<!-- results table end -->
 
 The drawn core's own row, the LNA's spike-band noise alone on the extracted core (lna_noise in
 `signoff/posta_lna.toml`), reads 3.10 µVrms to 3.56 µVrms over the five corners.
