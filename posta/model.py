@@ -487,6 +487,7 @@ def evaluate(devices, voltages, loop, gains, bias_power, temp_c):
 
 def run(folder, header, netlist, root, temp_c):
     folder = Path(folder)
+    devices = first_stage(Path(netlist).read_text())
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=root))
     parts = Path(root) / "benches" / "parts"
 
@@ -504,7 +505,6 @@ def run(folder, header, netlist, root, temp_c):
                                            levels + (parts / "model_bias.sp").read_text()))
     bias_power = read_bias_noise(folder / "bias_noise.txt", transimpedance)
 
-    devices = first_stage(Path(netlist).read_text())
     device_log = run_deck(folder, "model_devices", device_deck(devices, voltages).replace("{header}", str(header)))
     names = [f"{name}_{quantity}" for name in devices for quantity in ("gm", "gmbs", "id")]
     values = require(read_lines(device_log, "DEV"), names, "device runs")
