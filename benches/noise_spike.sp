@@ -12,7 +12,9 @@ Vpre  pre_drive  0 0
 
 .control
 set num_threads=1
-noise v(vout) Vsrc dec 20 300 5k
+* A decade sweep from 300 Hz stops at 4.76 kHz, so the band is swept in 10 Hz
+* steps to end on 5 kHz
+noise v(vout) Vsrc lin 471 300 5k
 setplot noise2
 let vn = inoise_total*1e6
 echo "vn_uvrms = $&vn"
