@@ -243,6 +243,17 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - The preset is an auto-zero: inp to vcm and inn to the output. No path holds the output at vcm.
      - lna_reset prints the output's distance from vcm at the end of the preset: 1.55 mV worst over
        60 samples. Rows as in R15.
+   * - R21
+     - A change to the spike range with the band stage's input plate parked on vcm_lna, at a 5 mVpp
+       field peak, asks the stage for −2.6 V, so it rails and is still off when valid rises.
+     - Serious
+     - The controller's park output parks the plate only at power-up and for a change to the field
+       range. For a change to the spike range the plate stays on the LNA output (doc/design_notes.rst,
+       5.3).
+     - Record modes_spike_core (reports/records.toml; core driven in the controller's sequence, 5 mVpp
+       at 40 Hz, change at the 31.25 ms peak, schematic leaves): no held sample more than 10 mV off
+       the settled response after valid rose, at tt and ss_cold. The band-stage output stayed within
+       274 mV (tt) and 267 mV (ss_cold) of vcm between the change and valid.
    * - R22
      - vcm_lna is 0.49 V at ss_cold, so the LNA output falls only 0.30 V before its floor, while a
        field potential stored at a reset needs ±0.5 V. The buffer's lvt pair keeps 4 mV of tail
@@ -269,6 +280,18 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - field_hot, release at a zero crossing: the band-stage output moves 0.2 mV (ff_hot) and
        0.1 mV (ss_hot) in 0.1 s beyond the LNA's own drift, against 6.4 mV and 3.7 mV with the
        former wells. Row field_swing_hot: 0.76% (ss_hot) and 0.89% (ff_hot).
+   * - R24
+     - The noise model fed the operating point's gm3 (about 42 µS against gm1 31 µS) ignores the
+       mirror's 191 kΩ degeneration and reads about 2.3 dB high.
+     - Serious
+     - posta/model.py takes Gm3 = gm3/(1 + (gm3 + gmbs3)·R) with R from the same operating point,
+       adds the resistors' 4kT/R and scales the mirror's 1/f term by (Gm3/gm1)². The model also
+       carries the noise of the LNA's bias sink through the tail, which Kim and Kim leave out and
+       which is about 46% of the channel's noise power at tt.
+     - tests/test_model.py holds a degenerated mirror of known answer. Row model_agree: 0.66 dB to
+       0.98 dB over the five corners (model 3.06 µVrms against 3.34 µVrms at tt), 0.71 dB to 0.85 dB
+       over 30 samples at tt, and 0.55 dB to 1.03 dB at the thirteen crossings (``signoff sim`` of
+       the model bench, extracted LNA leaves).
    * - R25
      - The diode_ps2dn well estimates in posta_lna_fb are not extracted by Magic, so LVS of the drawn
        leaf fails on four devices.
