@@ -114,8 +114,43 @@ must not rely on the field range to reject it.
 
 The model (posta/model.py) evaluates the LNA's output noise in the form of Kim and Kim (Noise
 Performance Design of CMOS Preamplifier for the Active Semiconductor Neural Probe, Sections II-B and
-II-C), with its parameters from block runs at each corner. Its figures are the rows model_agree and
-model_snr_stretch of Table 5.1.
+II-C): a two-pole, one-zero response whose thermal and 1/f terms are integrated separately over the
+band, referred to the tissue through the electrode divider. The bench ``model`` takes every
+parameter from block runs at the corner: device noise runs of the input pair and mirror devices at
+their operating point for K_p and K_n, the LNA's operating point for gm1, gm3 and the degeneration R,
+and its loop response for the poles and the zero. The mirror enters as Gm3 = gm3/(1 + (gm3 +
+gmbs3)·R) with the resistors' own 4kT/R. The model also carries the current noise of the LNA's bias
+sink, which reaches the output through the LNA's bias mirror and which the paper's form leaves out.
+The rows model_agree and model_snr_stretch of Table 5.1 give its figures at the five corners.
+
+The table gives the model's terms at tt, from ``signoff sim signoff/posta.toml model --corner tt``
+with the LNA leaves extracted (revision 66a6e36).
+
+==================================  ==================
+Term                                Value at tt
+==================================  ==================
+Pair and mirror, thermal            1.87 µVrms
+Pair and mirror, 1/f                0.92 µVrms
+Bias sink                           2.23 µVrms
+Model total                         3.06 µVrms
+Transistors (.noise of channel)     3.34 µVrms
+gm1, gm3, degenerated Gm3           31.1, 42.0, 4.03 µS
+Degeneration R                      191 kΩ
+K_p, K_n                            1.12e-24, 2.69e-25
+Closed-loop poles, zero             17.3 kHz, 235 kHz, 642 kHz
+Electrode divider                   0.909
+==================================  ==================
+
+The bias sink is the largest single term, about 46% of the noise power at tt, and reaches 5.14 µVrms
+of the 5.99 µVrms at the fs, 1.62 V, 70 °C crossing with high resistance and capacitance. Larger
+sink devices or a filtered LNA bias line would lower it. The model reads 0.7 dB to 1.0 dB below the
+transistors, because it leaves out the LNA's tail and second-stage devices, the band stage and the
+buffer.
+
+The SNR figures are peak over rms noise of a biphasic spike arriving through the electrode and
+filtered by the channel's AC response with the clock held, so signal and noise both see the spike
+band of 300 Hz to 5 kHz. At tt the model gives an SNR of 15.8, 31.6, 63.2 and 158 for spikes of 50,
+100, 200 and 500 µV.
 
 7. Largest signals
 ==================

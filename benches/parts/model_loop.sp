@@ -30,8 +30,8 @@ Rpre  pre_drive  rst_pre 1k
 Iib  0 ib_lna dc 0 ac {bias}
 
 XBIAS ibias ib_lna ib_buf tail_s tail_f vcm vrst vdd 0 posta_bias
-XCLK  clk mode rst_lna rst_bpf rst_pre vrst ph1 ph1b ph2 ph2b m mb rb rbb es esb rstg
-+     pre preb vdd 0 posta_clkgen
+XCLK  clk mode rst_lna rst_bpf rst_pre rst_bpf vrst ph1 ph1b ph2 ph2b m mb rb rbb pk pkb
++     es esb rstg pre preb vdd 0 posta_clkgen
 
 * ------------------------------------------------------------------------------
 *  LNA from its leaves
@@ -53,7 +53,7 @@ XDDN 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1058 perim=389
 *  Loads
 * ------------------------------------------------------------------------------
 
-XBPF lna_out vcm bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb
+XBPF lna_out vcm bpf_out vcm tail_s tail_f es esb ph1 ph1b ph2 ph2b m mb rb rbb pk pkb
 +    vdd 0 posta_bpf
 XBUF bpf_out vout ib_buf vdd 0 posta_buf
 XSAM vout clk held vdds 0 bench_sampler
