@@ -18,11 +18,13 @@ XM10 nbias nbias vss  vss  sky130_fd_pr__nfet_01v8     W=20 L=2 ad=5.8  as=5.8  
 
 * Complementary pairs, 125 nA each. The nfet pair reaches vcm + 0.5 V and the
 * pfet pair vcm - 0.5 V at 1.62 V. Near vcm both conduct and the stage has about
-* the gm of the former 250 nA nfet pair, so the loop keeps its margin there.
-* The nfet pair sits in an isolated p-well (deep n-well at vdd) tied to its
-* common source, and the pfet pair in an n-well tied to its own.
-XM1  stage1 inp  tail  tail  sky130_fd_pr__nfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ lvt, gm/ID 29, low Vgs
-XM2  mirror inn  tail  tail  sky130_fd_pr__nfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ matches XM1
+* the gm of a single 250 nA pair, so the loop keeps its margin there.
+* The nfet pair is a plain-threshold device with its body on vss, so its Vgs
+* grows with the input and it keeps a Vds of 0.24 V at vcm + 0.5 V at sf, 0 C.
+* An lvt pair on its own source kept 10 mV there and vout clipped. The pfet
+* pair sits in an n-well tied to its common source.
+XM1  stage1 inp  tail  vss   sky130_fd_pr__nfet_01v8     W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ body effect lowers the tail at the top
+XM2  mirror inn  tail  vss   sky130_fd_pr__nfet_01v8     W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ matches XM1
 XM5  tail   nbias vss  vss   sky130_fd_pr__nfet_01v8     W=10 L=2 ad=2.9  as=2.9  pd=20.58  ps=20.58   $ half of XM10
 
 XM11 pdp    inp  ptail ptail sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ lvt, low Vsg
@@ -51,7 +53,7 @@ XCc  stage1 out  sky130_fd_pr__cap_mim_m3_1 W=42 L=42                           
 *  Wire loads
 * ------------------------------------------------------------------------------
 
-* Cw_tail and Cw_ptail hold the well junctions. Cc has its bottom plate on
+* Cw_ptail holds the pfet pair's n-well junction. Cc has its bottom plate on
 * out, so its 12% parasitic loads the driven node and not stage1.
 Cw_ib     ib     vss 10f
 Cw_nbias  nbias  vss 5f

@@ -178,6 +178,41 @@ follower error is 0.51 mV at vcm − 0.5 V, where the pfet tail keeps 862 mV, an
 vcm + 0.5 V, where the nfet tail keeps 953 mV. stab_buf reads 65.2° or more at the five corners
 and 64.5° to 69.0° over 30 mismatch samples at tt.
 
+3.3 Upper input range short at sf, 0 °C
+---------------------------------------
+With the pairs of 3.2, a 500 µV tone at 1 kHz in the spike range (tone_swing) read 2.50% THD at sf,
+1.62 V, 0 °C with low resistance and capacitance and 1.81% with high ones. The band-stage output
+read 0.45%, and the top of vout flattened at 477 mV above vcm against 521 mV at the band stage. In
+the buf_range record at sf_cold_rclow the follower error was −0.19 mV at vcm + 0.3 V and −28.4 mV
+at vcm + 0.5 V, while the nfet tail still kept 972 mV. The nfet pair itself was in triode. The
+mirror diode of the slow pfet needs a Vsg of 0.55 V when cold, stage1 sits 50 mV lower still
+once the pfet pair is off and the load current falls, and the lvt pair's Vgs was only 0.30 V, so
+the pair's Vds was 10 mV at vcm + 0.5 V.
+
+The nfet pair is now nfet_01v8 (80/1) with its body on vss. Its Vgs grows with the input through
+the body effect, to 0.53 V at vcm + 0.5 V, and its Vds there is 0.24 V at sf_cold_rclow. Its
+tail keeps 293 mV at vcm at ss_cold and leaves saturation below about vcm − 0.35 V, where the pfet
+pair carries the input alone. The isolated p-well of the former pair is gone.
+
+The attempts are listed below, with the follower error of buf_range at sf_cold_rclow.
+
+=======================================  ==============  ===============  ========================
+nfet pair                                Error, +0.5 V   Error, +0.55 V   Result
+=======================================  ==============  ===============  ========================
+nfet_01v8_lvt, body on source (3.2)      −28.4 mV        not run          tone_swing 2.50%
+nfet_01v8, body on source                −2.28 mV        −8.80 mV         tone_swing 0.49%
+nfet_01v8, body on source, load 20/1     −1.08 mV        not run          dropped
+nfet_01v8_lvt, body on vss               −1.73 mV        −2.62 mV         not run in tone_swing
+nfet_01v8, body on vss                   −1.28 mV        −1.42 mV         kept
+=======================================  ==============  ===============  ========================
+
+The wider mirror load (20/1, with the output device at 160/1 to keep the ratio of 8) helped at
+sf_cold_rclow, but at fs_hot_rclow it raised the follower error at vcm − 0.5 V from 3.33 mV to
+15.6 mV, so it was dropped. With the kept pair tone_swing reads 0.36% at sf_cold_rclow and 0.34%
+at sf_cold_rchigh, and 0.07% (ff_cold) to 0.27% (ss_cold) at the five corners. stab_buf reads
+64.4° (ff_cold) to 68.7° at the five corners, against 65.2° to 68.8° before, because the nfet
+pair's gm near vcm is a little higher and the crossover moves from 223 kHz to 234 kHz at ff_cold.
+
 4. Bias and benches
 ===================
 
