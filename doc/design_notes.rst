@@ -202,7 +202,7 @@ nfet pair                                Error, +0.5 V   Error, +0.55 V   Result
 nfet_01v8_lvt, body on source (3.2)      −28.4 mV        not run          tone_swing 2.50%
 nfet_01v8, body on source                −2.28 mV        −8.80 mV         tone_swing 0.49%
 nfet_01v8, body on source, load 20/1     −1.08 mV        not run          dropped
-nfet_01v8_lvt, body on vss               −1.73 mV        −2.62 mV         not run in tone_swing
+nfet_01v8_lvt, body on vss               −1.73 mV        −2.62 mV         tone_swing 0.38%
 nfet_01v8, body on vss                   −1.28 mV        −1.42 mV         kept
 =======================================  ==============  ===============  ========================
 
@@ -210,8 +210,18 @@ The wider mirror load (20/1, with the output device at 160/1 to keep the ratio o
 sf_cold_rclow, but at fs_hot_rclow it raised the follower error at vcm − 0.5 V from 3.33 mV to
 15.6 mV, so it was dropped. With the kept pair tone_swing reads 0.36% at sf_cold_rclow and 0.34%
 at sf_cold_rchigh, and 0.07% (ff_cold) to 0.27% (ss_cold) at the five corners. stab_buf reads
-64.4° (ff_cold) to 68.7° at the five corners, against 65.2° to 68.8° before, because the nfet
-pair's gm near vcm is a little higher and the crossover moves from 223 kHz to 234 kHz at ff_cold.
+64.4° (ff_cold) to 68.7° at the five corners, against 65.2° to 68.8° before, and its crossover
+at ff_cold moves from 223 kHz to 234 kHz.
+Over 30 mismatch samples at tt it reads 63.3° to 69.1°. The bias block and buffer draw 8.12 µW at
+tt, as before, and the input noise moves by 3 nVrms or less (noise_spike 3.60 µVrms and
+noise_field 2.64 µVrms at ss_hot).
+
+With the kept pair tone_swing at fs_hot_rclow rises from 0.34% to 0.47%, and its tail leaves
+saturation near vcm − 0.45 V there, against below vcm − 0.5 V before. The lvt pair with its body on vss reads 0.38% there and 0.38% at
+sf_cold_rclow, but it has not yet been run at the other crossings and corners. field_hot released
+at the negative peak reads 1.12% at sf_cold_rclow and 0.87% at sf_cold_rchigh, against 2.36% and
+1.98% before, and the LNA output alone reads 1.20% and 0.94% in the same runs, so what remains of
+that miss is no longer the buffer's.
 
 4. Bias and benches
 ===================
