@@ -221,7 +221,8 @@ saturation near vcm − 0.45 V there, against below vcm − 0.5 V before. The lv
 sf_cold_rclow, but it has not yet been run at the other crossings and corners. field_hot released
 at the negative peak reads 1.12% at sf_cold_rclow and 0.87% at sf_cold_rchigh, against 2.36% and
 1.98% before, and the LNA output alone reads 1.20% and 0.94% in the same runs, so what remains of
-that miss is no longer the buffer's.
+that miss is no longer the buffer's. At the five corners field_swing_peak reads 0.07% and 0.28% at
+ss_cold (0.10% and 0.26% before) and still 2.96% and 2.02% at ff_hot.
 
 4. Bias and benches
 ===================
