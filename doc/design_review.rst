@@ -9,9 +9,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
 worked failing cases through the plan by hand (headroom, range, stability and start-up at the worst
 corner, the reset and range-change sequences, and the CPU time of the longest run) and reported
 eleven findings, R1 to R11. A second reading of the plan and the specification later gave three more
-cases, R12 to R14, and reviews of the first cut and of the revised plan gave R15 to R25. R21 and
-R24 concern the controller and the noise model, which are not built yet, and are not recorded
-here. This record carries every finding with its failing case, its severity,
+cases, R12 to R14, and reviews of the first cut and of the revised plan gave R15 to R25. This record carries every finding with its failing case, its severity,
 the fix now in the design or the reason for none, and the test or run that covers it, with that
 run's result.
 
@@ -150,9 +148,11 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - An LNA reset released at a field peak leaves its output off-centre by up to 0.25 V for R·Cf,
        which is minutes at cold corners, so half of each cycle clips.
      - Serious
-     - Open. The fix is a hold phase at a resistance near 1 TΩ after the 1 GΩ phase, with valid held
-       low in the field range. It needs the controller, which is not built yet, and stands in
-       signoff/pending.
+     - Open. The LNA, band stage and buffer now swing ±0.5 V (R22), which holds the stored peak
+       beside the live one at the cold corners. At 70 °C the stored offset decays through the LNA's
+       pseudo-resistors within the record, and the row field_swing_peak misses at ff_hot. A hold
+       phase at a resistance near 1 TΩ, run by the controller with valid held low, or a new LNA
+       feedback element is not built yet (lna_reset_field in signoff/pending).
      - Records c3_*: release at the positive peak centres the output 242 mV high (THD 0.53%, ss_cold);
        release at the negative peak clips (THD 4.0% at ss_cold, 3.6% at ff_hot). With the
        low-threshold pair of R22, field_hot released at the negative peak (t_reset 75 ms) gives 0.09%

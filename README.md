@@ -47,60 +47,87 @@ extraction of both leaves and the LNA's spike-band noise on the extracted core.
 ## 2. Results
 
 The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot,
-ff_hot, ff_cold), from a run of `signoff run signoff/posta.toml` on this revision (on 4 cores, not
-yet repeated by `.ci/run` on a clean clone). In that run the LNA leaves (posta_lna_ota,
-posta_lna_fb) are simulated from their extracted layout, and the bias, clock generator, band stage
-and buffer from their schematics with junction areas and estimated wire loads. The mismatch rows
-use fixed-seed samples at the corners that the limits name.
+ff_hot, ff_cold), from the sign-off runs that `.ci/run` made on a clean clone (revision a2ed1e2).
+`python3 -m posta.datasheet` writes it, and the tables of `doc/datasheet.rst`, from those runs'
+`spec/values.csv`. The source column says where each figure comes from: in the channel's benches
+the LNA leaves (posta_lna_ota, posta_lna_fb) are simulated from their extracted layout, and the
+bias, clock generator, band stage and buffer from their schematics with junction areas and
+estimated wire loads. The model rows come from the noise model, and the logic rows from Icarus and
+the OpenROAD flow. The mismatch rows use fixed-seed samples at the corners that the limits name.
 
 <!-- results table start -->
 
-| Row | Limit | Worst | Corner |
-|---|---|---|---|
-| Input noise, 300 Hz to 5 kHz | ≤ 7 µVrms (stretch 4) | 3.60 µVrms | ss_hot |
-| Input noise, 1 Hz to 100 Hz | ≤ 9 µVrms | 2.65 µVrms | ss_cold |
-| Gain at 1 kHz, spike range | 58 dB to 62 dB | 59.90 dB to 60.30 dB | ss_hot, ff_cold |
-| Gain at 10 Hz, field range | 38 dB to 42 dB | 39.88 dB to 40.11 dB | ss_hot, ff_hot |
-| Upper corner, spike range | ≥ 5 kHz | 7.46 kHz | ss_hot |
-| Lower corner, spike range | 150 Hz to 400 Hz | 290 Hz to 294 Hz | ff_hot, ss_cold |
-| Lower corner, field range | ≤ 2 Hz | 0.71 Hz | ff_hot |
-| Upper corner, field range | 100 Hz to 300 Hz | 127 Hz to 178 Hz | ss_cold, ff_hot |
-| THD, 250 µV at 1 kHz | ≤ 1% | 0.08% | ss_cold |
-| Supply power, tt | ≤ 24 µW | 15.5 µW | tt |
-| Sampled gain after power-up | 58 dB to 62 dB | 59.90 dB to 60.31 dB | ss_hot, ff_cold |
-| Field gain after a range change | 38 dB to 42 dB | 39.74 dB | tt |
-| Start-up | ≤ 20 ms | 5.4 ms | ff_cold |
-| Phase margin, LNA / with reset on / in preset | ≥ 45° | 85.2° / 80.8° / 55.5° | ff_cold / ff_cold / ss_hot |
-| Phase margin, band stage spike / field | ≥ 45° | 91.4° / 89.4° | ff_hot / ff_cold |
-| Phase margin, buffer | ≥ 45° | 65.2° | ff_cold |
-| Gain at 1 kHz over mismatch, 10 samples | 58 dB to 62 dB | 60.13 dB to 60.15 dB | tt |
-| THD over mismatch, 10 samples | ≤ 1% | 0.10% | ss_cold |
+| Row | Limit | Worst | Corner | Result | Source |
+|---|---|---|---|---|---|
+| Input noise, 300 Hz to 5 kHz, spike range | ≤ 7 uVrms | 3.651 uVrms | ss_hot | met | extracted LNA |
+| Input noise, 300 Hz to 5 kHz, spike range, stretch | ≤ 4 uVrms (stretch) | 3.651 uVrms | ss_hot | stretch met | extracted LNA |
+| Input noise, 1 Hz to 100 Hz, field range | ≤ 9 uVrms | 2.646 uVrms | ss_cold | met | extracted LNA |
+| Gain at 1 kHz, spike range | 58 to 62 dB | 59.9 to 60.3 dB | ss_hot, ff_cold | met | extracted LNA |
+| Gain at 10 Hz, field range | 38 to 42 dB | 39.88 to 40.11 dB | ss_hot, ff_hot | met | extracted LNA |
+| Upper corner, spike range | ≥ 5000 Hz | 6990 Hz | ss_hot | met | extracted LNA |
+| Lower corner, spike range | 150 to 400 Hz | 288.3 to 292.8 Hz | ff_hot, ss_cold | met | extracted LNA |
+| Lower corner, field range | ≤ 2 Hz | 0.7112 Hz | ff_hot | met | extracted LNA |
+| Upper corner, field range | 100 to 300 Hz | 125.8 to 176.9 Hz | ss_cold, ff_hot | met | extracted LNA |
+| THD at 250 uV peak and 1 kHz, spike range | ≤ 1 % | 0.08139 % | ss_cold | met | extracted LNA |
+| Supply power with the bias reference, typical corner | ≤ 24 uW | 15.46 uW | tt | met | extracted LNA |
+| Sampled gain at 1 kHz after power-up, spike range | 58 to 62 dB | 59.89 to 60.3 dB | ss_hot, ff_cold | met | extracted LNA |
+| Sampled field-range gain after a change from the spike range | 38 to 42 dB | 39.73 dB | tt | met | extracted LNA |
+| Start-up from the supply ramp to a settled output | ≤ 20 ms | 5.375 ms | ff_cold | met | extracted LNA |
+| Phase margin, low-noise amplifier | ≥ 45 deg | 85.38 deg | ff_cold | met | extracted LNA |
+| Phase margin, band-setting stage, spike range | ≥ 45 deg | 91.3 deg | ff_hot | met | extracted LNA |
+| Phase margin, band-setting stage, field range | ≥ 45 deg | 89.45 deg | ff_cold | met | extracted LNA |
+| Phase margin, output buffer with the sampling load | ≥ 45 deg | 64.43 deg | ff_cold | met | extracted LNA |
+| Gain at 1 kHz, spike range, over mismatch | 58 to 62 dB | 60.11 to 60.17 dB | tt | met | extracted LNA |
+| THD at 250 uV peak and 1 kHz, spike range, over mismatch | ≤ 1 % | 0.1203 % | ss_cold | met | extracted LNA |
+| Model spike-band noise against the transistors | ≤ 1.5 dB | 1.006 dB | ff_hot | met | model |
+| Model SNR of 50 uV spikes through the electrode, stretch | ≥ 10 (stretch) | 14.44 | ss_hot | stretch met | model |
+| Controller bench failures against its model | ≤ 0 | 0 | tt | met | RTL and gates, Icarus |
+| Unknown controller outputs after reset, Icarus | ≤ 0 | 0 | tt | met | RTL and gates, Icarus |
+| Worst setup slack at the slow and fast corners | ≥ 0 ns | 39997 ns | tt | met | OpenROAD flow |
+| Worst hold slack at the slow and fast corners | ≥ 0 ns | 0.1317 ns | tt | met | OpenROAD flow |
+| Routing violations after the flow | ≤ 0 | 0 | tt | met | OpenROAD flow |
+| LNA inverting input from vcm, field range | ≤ 20 mV | 0.9192 mV | ss_cold | met | extracted LNA |
+| LNA non-inverting input from vcm, field range | ≤ 20 mV | 0.0846 mV | ff_cold | met | extracted LNA |
+| Band-stage summing node from vcm, field range | ≤ 20 mV | 0.5338 mV | ff_hot | met | extracted LNA |
+| LNA inverting input from vcm, spike range | ≤ 20 mV | 1.095 mV | ss_cold | met | extracted LNA |
+| LNA non-inverting input from vcm, spike range | ≤ 20 mV | 0.1721 mV | ss_cold | met | extracted LNA |
+| Band-stage summing node from vcm, spike range | ≤ 20 mV | 0.1834 mV | ff_hot | met | extracted LNA |
+| Phase margin, low-noise amplifier in preset | ≥ 45 deg | 55.51 deg | ss_hot | met | extracted LNA |
+| Phase margin, low-noise amplifier with its reset on | ≥ 45 deg | 81.08 deg | ff_cold | met | extracted LNA |
+| LNA input difference 0.1 ms after its reset is released | ≤ 1 mV | 0.9339 mV | ss_cold | met | extracted LNA |
+| THD of a 5 mVpp, 10 Hz field potential, field range | ≤ 1 % | 0.8915 % | ff_hot | met | extracted LNA |
+| THD at 500 uV peak and 1 kHz, spike range | ≤ 1 % | 0.274 % | ss_cold | met | extracted LNA |
+| THD of a 5 mVpp, 10 Hz field potential, LNA reset released at either peak | ≤ 1 % | 2.964 % | ff_hot | missed | extracted LNA |
+| LNA output tone in the swing test, peak | ≥ 500 mV | 516.9 mV | ss_hot | met | extracted LNA |
+| THD of the LNA output at 0.5 V peak, harmonics 2 to 9 | ≤ 1 % | 0.8183 % | ss_hot | met | extracted LNA |
+| LNA output from vcm after the reset sequence, over mismatch | ≤ 50 mV | 1.545 mV | ss_cold | met | extracted LNA |
+| LNA output from vcm after the reset sequence, from the top rail | ≤ 50 mV | 1.282 mV | ff_hot | met | extracted LNA |
+| LNA output from vcm after the reset sequence, from the bottom rail | ≤ 50 mV | 1.343 mV | ff_hot | met | extracted LNA |
+| LNA input noise, 300 Hz to 5 kHz, extracted core | ≤ 7 uVrms | 3.629 uVrms | ss_hot | met | extracted LNA |
 
 <!-- results table end -->
 
 The drawn core's own row, the LNA's spike-band noise alone on the extracted core (lna_noise in
-`signoff/posta_lna.toml`), reads 3.10 µVrms to 3.56 µVrms over the five corners.
+`signoff/posta_lna.toml`), is the last line of the table. The datasheet (`doc/datasheet.rst`) gives
+every row at every corner, the reset timing, the noise model's terms and the curves below, which
+`python3 -m posta.plots` draws from the tt runs of the same sign-off run.
 
-The curves below come from the tt runs of ac_spike, ac_field and channel_modes in the same sign-off
-run (`python3 -m posta.plots` draws them from its run folders). In the field range the response
-flattens near 28 dB above 1 kHz, where the band stage's capacitive feedthrough into its 10 pF load
-takes over from its gm-C pole. No row covers that region.
-
-![Gain from the tissue source in both ranges](doc/plots/response.png)
+![Spike range from the sampled multitone and from AC](doc/plots/spike_response.png)
+![Field range](doc/plots/field_response.png)
+![Input-referred noise density](doc/plots/noise.png)
 ![Held samples through a spike-to-field change](doc/plots/modes.png)
 
 The noise, AC and stability rows hold the sampling clock still, so in the spike range they are
 estimates of a clocked circuit (ngspice has no periodic noise analysis). Gain, THD, the spike
 highpass, start-up and the range change are transients with the clock running and are taken from
-the held samples. The noise and error model is not built yet, and the controller is not yet simulated in the channel benches. Both are listed in `signoff/pending`, which CI prints, so the run ends in SIGNOFF OPEN. The
-project's own rows are in `signoff/posta.toml`. Besides the DC levels of the teraohm nodes (1.08 mV
-worst), the LNA's margins with its reset on and in preset and the field swing at 70 °C (0.89% at
-ff_hot), they hold the LNA alone at 0.5 V peak (517 mV with 0.82% THD at ss_hot), its output after
-the reset sequence over 30 mismatch samples at tt and ss_cold (1.57 mV from vcm at most), and its
-recovery from either rail (1.34 mV at most). A 500 µV spike tone reads 0.28% THD at worst
-(ss_cold). A field potential stored at the LNA's release at either peak reads 0.10% and 0.26% at
-ss_cold, but 2.96% and 2.02% at ff_hot, where the LNA output itself distorts while the stored
-offset decays. That row is on the pending list.
+the held samples. In the field range the response flattens near 28 dB above 1 kHz, where the band
+stage's capacitive feedthrough into its load takes over from its gm-C pole. No row covers that
+region.
+
+What is not met stands in `signoff/pending`, which CI prints, so the run ends in SIGNOFF OPEN. The
+open items are the controller at transistor level in the channel benches, the field potential
+stored at a release at ff_hot (field_swing_peak), and the misses at the crossing corners
+(doc/crossings.rst), each with its figures.
 
 The controller (`rtl/posta_ctrl.sv`) synchronises rst_n and mode to clk and drives the resets of
 the core. The table below gives its phases in clock cycles.
@@ -133,9 +160,10 @@ of every configuration in `signoff/`:
 
     make test
 
-`.ci/run` installs what the project uses and runs `make test`. A whole sign-off run of the channel
-took 9.2 minutes on 8 cores in .ci/run on a clean clone, and that of the drawn core 30 s. The longest bench is channel_modes,
-about 7 minutes for its one run at tt on the extracted core.
+`.ci/run` installs what the project uses and runs `make test`. On a clean clone of revision a2ed1e2
+with an empty HOME it took 18.4 minutes on 8 cores: the channel's rows 750 s and its three planted
+faults 267 s. The longest bench is channel_modes, 9.1 minutes for its one run at tt on the extracted
+core in that run.
 
 Further make targets:
 
@@ -148,11 +176,13 @@ Further make targets:
 | `make records` | The recorded runs of the design review cases, in build/records |
 | `make crossings` | Every bench at the 13 crossing corners of reports/crossings.toml, tables in build/crossings (doc/crossings.rst) |
 | `make tone-limit` | Largest tone at 1% THD in each range at the five corners, table in build/tone_limit |
+| `make datasheet` | The datasheet's tables, the README's results table and the curves, from the sign-off runs in build/signoff |
 
 ## 4. Tools
 
 The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), Magic, Netgen and KLayout
-for the drawn core, Python 3 with numpy, scipy, matplotlib, pytest and gdstk, GNU make, and
+for the drawn core, Yosys, Icarus Verilog, Verilator and OpenROAD with its flow under `FLOW_HOME`
+for the controller, Python 3 with numpy, scipy, matplotlib, pytest and gdstk, GNU make, and
 `signoff`, the sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
 `SIGNOFF OPEN` means that every failure is on the pending list.
 
@@ -160,11 +190,13 @@ for the drawn core, Python 3 with numpy, scipy, matplotlib, pytest and gdstk, GN
 
 | Folder | Contents |
 |---|---|
-| cells/ | One subcircuit per file: the leaves, the parents posta_lna, posta_bpf, posta_buf and posta_core |
+| cells/ | One subcircuit per file: the leaves, the parents posta_lna, posta_bpf, posta_buf, posta_core and posta_channel |
+| rtl/ | The controller, posta_ctrl |
+| flow/ | The script and settings that run the stock OpenROAD flow on the controller |
 | layout/ | The gdstk script that draws the LNA leaves, and the script that renders its picture |
 | benches/ | ngspice testbenches, with shared sources, electrode and sampler in benches/parts |
-| posta/ | Device tables, LNA sizing, bench measurements, operating-point report, recorded runs |
+| posta/ | Device tables, LNA sizing, bench measurements, the noise model, operating-point report, recorded runs, datasheet tables and curves |
 | signoff/ | The sign-off configurations of the channel and of the drawn core, the copies of the locked limits and the pending list |
 | reports/ | Configurations of the recorded runs and of the crossings, which CI does not make |
-| doc/ | Design review, design failure notes, the operating-point summary and the crossing corners |
-| tests/ | Unit tests, with their inputs in tests/cases, and the planted layout fault in tests/faults |
+| doc/ | The datasheet, design review, design failure notes, the operating-point summary and the crossing corners |
+| tests/ | Unit tests, with their inputs in tests/cases, and the planted faults in tests/faults |
