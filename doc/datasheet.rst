@@ -60,14 +60,16 @@ park take the controller's outputs, and the analog benches drive them directly.
 
 The controller synchronises rst_n and mode to clk and runs the phases in the table.
 
-=========  ==============================================  =======  =======  =======  ====  =====
-Phase      Length                                          rst_pre  rst_lna  rst_bpf  park  valid
-=========  ==============================================  =======  =======  =======  ====  =====
-Preset     rst_n low, then 32 cycles after its release     1        1        1        1     0
-Settle     32 cycles                                       0        1        1        1     0
-Band       16 cycles after a change of range               0        0        1        note  0
-Run        until rst_n or mode changes                     0        0        0        0     note
-=========  ==============================================  =======  =======  =======  ====  =====
+======  ===========================================  =======  =======  =======  =========  ========
+Phase   Length                                       rst_pre  rst_lna  rst_bpf  park       valid
+======  ===========================================  =======  =======  =======  =========  ========
+Preset  rst_n low, then 32 cycles after its release  1        1        1        1          0
+Settle  32 cycles                                    0        1        1        1          0
+Band    16 cycles after a change of range            0        0        1        1 (field)  0
+                                                                                0 (spike)
+Run     until rst_n or mode changes                  0        0        0        0          1 after
+                                                                                           the wait
+======  ===========================================  =======  =======  =======  =========  ========
 
 In the preset the LNA auto-zeroes: strong switches join inp to vcm and inn to the LNA output, and
 the preset's own compensation keeps that unity loop stable. The settle phase leaves only the weak

@@ -260,7 +260,7 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        margin at vcm − 0.45 V and is in triode at vcm − 0.5 V.
      - Serious
      - The swing route: a pfet_01v8_lvt pair (480/2, sized by posta/sizing.py from fresh tables)
-       whose inputs rest at vcm (vdd/2). Its |VGS| of 0.1 V to 0.55 V leaves the tail at least
+       whose inputs rest at vcm (vdd/2). Its source-gate voltage of 0.1 V to 0.55 V leaves the tail at least
        0.28 V, where a replica of the pair would move vcm_lna by the same 0.45 V. The buffer input
        is a complementary pair of 125 nA each (doc/design_notes.rst, 3.2), and the band-stage
        output is driven by mirrors alone (2.6).
