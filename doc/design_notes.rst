@@ -319,3 +319,30 @@ driven in the controller's sequence, 5 mVpp at 40 Hz, change at the 31.25 ms pea
 sample more than 10 mV off the settled response after valid rose, at tt and ss_cold. The band-stage
 output stayed within 274 mV (tt) and 267 mV (ss_cold) of vcm between the change and valid, and
 within 349 mV and 339 mV after valid, where the 40 Hz tone passes the spike highpass.
+
+6. Noise model and its benches
+==============================
+
+6.1 Spike band swept short
+--------------------------
+noise_spike and lna_noise swept ``dec 20 300 5k``, whose last point is 4.76 kHz, so the spike-band
+integral stopped short of 5 kHz and read about 1.5% low at tt (3.29 µVrms against 3.34 µVrms). The
+model's own band check found the same in its device runs. Every spike-band sweep is now linear in
+10 Hz steps from 300 Hz to 5 kHz.
+
+6.2 Model 4 dB below the transistors
+------------------------------------
+The form of Kim and Kim with the degenerated mirror read 2.09 µVrms against 3.34 µVrms from the
+channel's .noise at tt. The LNA's bias sink (the W 1, L 4 units of posta_bias that feed ib_lna)
+reaches the output through the LNA's bias mirror, which sets both the tail and the second-stage
+current source, and makes about 46% of the noise power. The model now carries the sink's current
+noise times the LNA's transimpedance from ib_lna, and agrees within 0.66 dB to 1.01 dB at the five
+corners. The circuit is unchanged; larger sink devices or a filtered LNA bias line would lower that
+term.
+
+6.3 Model loop deck without the park pins
+-----------------------------------------
+The model's loop deck instantiates posta_clkgen and posta_bpf itself. When the park pin was added
+to both cells, the deck kept the old pin lists, ngspice read an incomplete netlist and the model
+bench exited with an error at tt. The deck now passes park and its buffered pair the way the other
+benches do (park tied to rst_bpf).
