@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from posta.crossings import read_config, simple_table
+from posta.crossings import number, read_config, simple_table
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -85,10 +85,6 @@ def limit_text(row):
     else:
         raise ValueError(f"row {row.get('name')} has no limit")
     return f"{text} (stretch)" if row.get("stretch") else text
-
-
-def number(value):
-    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
 
 
 def worst(row, found):
