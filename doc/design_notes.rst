@@ -102,6 +102,137 @@ back to a transient operating point, which left the LNA inputs 615 mV from vcm a
 converges at every corner and crossing. 0.42/20 itself gives a singular operating point at ss, as in
 2.5, so the outer devices are W 0.5 µm.
 
+1.13 Stored field peak decaying through the pseudo-resistors
+-----------------------------------------------------------
+A release of the LNA reset at a peak of the 5 mVpp, 10 Hz tone stores about 0.25 V on Cf. The row
+field_swing_peak reads 2.96% (positive peak) and 2.02% (negative peak) at ff_hot on the extracted
+core, and 2.25% and 1.83% with the schematic leaves (field_hot at t_reset 25 ms and 75 ms). The fit
+window of field_hot starts 175 ms after the release, and at 70 °C the stored value is still decaying
+there at −237 mV/s and +249 mV/s at the LNA output, which moves it by about 50 mV across the window.
+A linear ramp of that size alone reads about 2% as harmonics 2 to 5. With a linear baseline added to
+the fit the LNA output reads 0.25% and 0.80%.
+
+The current of each branch on inn was measured in a schematic copy of posta_lna_fb with a 0 V source
+in series with it at inn, and integrated over Cf across the window. The table below gives what each
+branch moves the LNA output by across the window and its harmonics 2 to 5 after a linear baseline,
+against the LNA fundamental (244 mV and 257 mV), at ff_hot.
+
+=====================  ===============  ===============  ===============  ===============
+Branch on inn          Drift, +peak     H2 to H5, +peak  Drift, −peak     H2 to H5, −peak
+=====================  ===============  ===============  ===============  ===============
+pfet pair              −57.4 mV         0.46%            +3.0 mV          0.11%
+nfet chain             +11.8 mV         0.35%            +32.0 mV         0.60%
+Weak reset XSN         +1.9 mV          0.00%            +2.0 mV          0.01%
+Preset XQN             +2.0 mV          0.00%            +4.6 mV          0.08%
+LNA output, measured   −47.3 mV         0.25%            +49.7 mV         0.80%
+=====================  ===============  ===============  ===============  ===============
+
+The rest of the drift (about −6 mV and +8 mV) is the diffusions on inn and the OTA input. After a
+positive-peak release gn rises to 220 mV above vcm_lna, so the inn-side pfet works with its source
+220 mV above its n-well, and the forward body bias raises its off current. After a negative-peak
+release the output sits up to 0.45 V below the chain's p-well, and the out-side nfet, whose source
+out then is, conducts more for the same reason (nb falls to −319 mV, mn to −201 mV). The junction
+currents of the out diffusions flow into the wells on vcm_lna and not into inn, so they act only
+through the body effect.
+
+The junctions were also removed in groups, with the area and perimeter of the named diffusions set
+to zero (the gate-edge term of the model stays). The table below gives field_hot at ff_hot.
+
+=========================================  ============  ============
+Diffusions without junction                t_reset 25m   t_reset 75m
+=========================================  ============  ============
+None, as drawn                             2.25%         1.83%
+On inn                                     2.37%         1.66%
+On the middle nodes gn, mn, na and nb      1.36%         3.69%
+On out                                     2.25%         1.70%
+=========================================  ============  ============
+
+The middle-node junctions hold gn, mn, na and nb towards vcm_lna. Without them the pfet pair leaks
+less after a positive release and the nfet chain more after a negative one. The junctions on inn
+and out move the row by less than 0.2 points.
+
+To see what the element would have to be, both pseudo-resistor networks (inn to out and inp to
+vcm_lna) were replaced by a linear resistor in schematic copies of the cell. The table below gives
+field_hot at ff_hot.
+
+=========================================  ============  ============  ======================
+Feedback element                           t_reset 25m   t_reset 75m   LNA drift, 25m and 75m
+=========================================  ============  ============  ======================
+pfet pair and nfet chain, as drawn         2.25%         1.83%         −237 mV/s, +249 mV/s
+1.5 TΩ                                     2.95%         3.57%         −315 mV/s, +417 mV/s
+5 TΩ                                       2.26%         2.63%         −237 mV/s, +288 mV/s
+20 TΩ                                      0.82%         1.64%         −65 mV/s, +134 mV/s
+20 TΩ, ideal reset and preset switches     0.99%         1.00%         −86 mV/s, +88 mV/s
+=========================================  ============  ============  ======================
+
+A linear element near the drawn one's small-signal value (f_low_field 0.58 Hz at ff_hot, about
+1.8 TΩ) is worse, because its stored step decays faster. The row needs about 20 TΩ at 70 °C
+(a field corner near 0.05 Hz), and even then only with the reset and preset switches taking no
+current from inn when the output swings 0.47 V below vcm. Against the 2 pS or so of each diffusion
+on inn (R17) such an element would multiply the OTA offset at the output by over a hundred. No
+pseudo-resistor element was kept from this, and the cell is unchanged.
+
+Over 30 fixed-seed mismatch samples of field_hot at ff_hot with the release at the positive peak,
+on the extracted core, the row read 2.31% to 3.58% (σ 0.29%, 2.96% without mismatch) and the LNA
+output centre in the window lay 17 mV to 150 mV above vcm (σ 29 mV). Every sample missed.
+
+1.14 Feedback element changed for the stored peak
+-------------------------------------------------
+Two changes of the feedback element were tried on the schematic leaves, each on both inputs. In
+the first the four pfets were lengthened from 0.47 µm to 0.55 µm, which cuts the pfet pair's leak
+after a positive release. In the second the out-side pfet and nfet (XPN2, XNN3) sat in wells tied
+to out, so that the output never forward-biases them. Outer nfets of L 30 µm could not be tried,
+because the kit's nfet_01v8 bins stop at 20 µm. The table below gives field_hot (vout THD).
+
+===========================  ==============  ==============  ==============
+Variant                      ff_hot          sf_hot_rclow    fs_hot_rclow
+===========================  ==============  ==============  ==============
+As drawn                     2.25%, 1.83%    1.31%, 2.77%    3.91%, 1.48%
+pfets L 0.55 µm              1.72%, 1.86%    1.27%, 2.78%    3.58%, 1.67%
+Out-side wells on out        1.89%, 3.21%    not run         not run
+===========================  ==============  ==============  ==============
+
+Each cell gives the release at the positive peak and then at the negative peak. With L 0.55 µm
+f_low_field moves from 1.59 Hz to 0.70 Hz at fs_hot_rclow and from 0.58 Hz to 0.43 Hz at ff_hot,
+stays at 1.22 Hz at sf_hot_rclow, and the LNA output operating point at ss_hot moves from −13.4 mV
+to −14.6 mV from vcm (a copy of ac_field that also prints the LNA output level, no mismatch). The negative-peak
+release is unchanged, because the nfet chain sets it. With the out-side wells on out, each of
+those wells forward-biases the device's middle-node diffusion (gn or nb) whenever out moves the
+other way, and that current reaches inn through the chain, so both releases get worse. Neither
+change was kept.
+
+1.15 Hold phase after the LNA reset
+-----------------------------------
+A hold phase keeps a conductance across Cf after the reset, so that the stored peak is averaged
+away before valid rises. The records c4 (benches/records/field_hold.sp) place an ideal balanced
+element across Cf of the schematic LNA, I = ihold tanh(v/80 mV), whose bound falls from 10 pA by
+e every 27 ms from the release to 195 ms and is zero after that, with the fit window of field_hot
+unchanged. The records c5 (benches/records/field_hold_mos.sp) use a balanced nfet_01v8 pair of
+0.42/8 in the vcm_lna well instead, with a floating gate drive from the deck that starts at vrst
+above the common source and falls by 0.3 V over the same time. The table below gives field_hot
+(vout THD) with each hold.
+
+===========================  ==============  ==============  ==============  ==============
+Hold                         ss_cold         ff_hot          sf_hot_rclow    fs_hot_rclow
+===========================  ==============  ==============  ==============  ==============
+None                         0.03%, 0.17%    2.25%, 1.83%    1.31%, 2.77%    3.91%, 1.48%
+Ideal balanced (c4)          0.12%, 0.04%    0.78%, 0.31%    2.71%, 2.44%    2.49%, 3.43%
+nfet pair in vcm_lna (c5)    not run         1.87%, 1.48%    not run         not run
+===========================  ==============  ==============  ==============  ==============
+
+Each cell gives the release at the positive peak and then at the negative peak. The ideal hold
+leaves −32 mV and +41 mV of the peak stored at ff_hot and ±89 mV at ss_cold, and at ff_hot a
+release at 37.5 ms, 50 ms and 62.5 ms reads 0.39%, 0.64% and 0.77%. It meets the row at both of its
+corners, but only inside the 170 ms before the window, so valid would be held low for about 3400
+clock cycles after every LNA reset in the field range. At sf_hot_rclow and fs_hot_rclow it does not
+help, because there the pseudo-resistors already rectify the live swing (field_swing_hot at the
+crossings, doc/crossings.rst). The nfet pair of c5 rectifies the swing itself. Its common source
+follows the lower of inn and out, so the out-side device conducts with its body forward-biased, and
+the hold leaves the output 105 mV to 116 mV above vcm at either release. A hold that works needs an
+element with the same current both ways down to tens of femtoamperes at 70 °C and a bias that steps
+its current down over more than two decades, which the kit's devices in a vcm_lna well do not give.
+No hold phase was built into the controller or the cells.
+
 2. Band-setting stage
 =====================
 

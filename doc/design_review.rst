@@ -149,10 +149,16 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        which is minutes at cold corners, so half of each cycle clips.
      - Serious
      - Open. The LNA, band stage and buffer now swing ±0.5 V (R22), which holds the stored peak
-       beside the live one at the cold corners. At 70 °C the stored offset decays through the LNA's
-       pseudo-resistors within the record, and the row field_swing_peak misses at ff_hot. A hold
-       phase at a resistance near 1 TΩ, run by the controller with valid held low, or a new LNA
-       feedback element is not built yet (lna_reset_field in signoff/pending).
+       beside the live one at the cold corners. At 70 °C the stored step decays through the LNA's
+       pseudo-resistors by about 50 mV inside the fit window, and the row field_swing_peak misses at
+       ff_hot. The pfet pair carries that decay after a positive-peak release and the nfet chain
+       after a negative one, each through forward body bias against its vcm_lna well. A linear
+       element would need about 20 TΩ at 70 °C, which the junctions on inn rule out (R17). Two
+       element changes (pfets of L 0.55 µm, out-side wells on out) and a hold with a kit nfet pair
+       did not meet the row. An ideal balanced hold meets it at ss_cold and ff_hot, but it needs an
+       element and a bias that the kit's devices in a vcm_lna well do not give, and valid held low
+       for about 170 ms (doc/design_notes.rst, 1.13 to 1.15). Listed as lna_reset_field in
+       signoff/pending.
      - Records c3_*: release at the positive peak centres the output 242 mV high (THD 0.53%, ss_cold);
        release at the negative peak clips (THD 4.0% at ss_cold, 3.6% at ff_hot). With the
        low-threshold pair of R22, field_hot released at the negative peak (t_reset 75 ms) gives 0.09%
@@ -162,7 +168,12 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        field_swing_peak (field_hot released at either peak, ss_cold and ff_hot) on this revision:
        0.10% and 0.26% at ss_cold, but 2.96% and 2.02% at ff_hot, where the LNA output itself reads
        2.84% and 1.88% while the stored offset decays through the LNA's pseudo-resistors within
-       the fit window. It stands in signoff/pending.
+       the fit window. It stands in signoff/pending. Records c4_* (an ideal balanced hold across
+       Cf until 195 ms, schematic leaves of this revision): 0.12% and 0.04% at ss_cold, 0.78% and
+       0.31% at ff_hot. Records c5_* (a balanced nfet_01v8 hold pair with a floating gate drive
+       from the deck): 1.87% and 1.48% at ff_hot, with the output left 105 mV to 116 mV above vcm.
+       Over 30 fixed-seed mismatch samples of field_hot at ff_hot (positive peak, extracted core)
+       the row reads 2.31% to 3.58%.
    * - R15
      - Each LNA input (about 19 pF) reaches vcm only through a 1 GΩ switch that carries at most
        26 pA, so after a supply ramp the inputs are still tens of millivolts short when the reset ends.

@@ -47,6 +47,12 @@ RUNS = [
     ("c3_pos_ss_cold",    RECORDS, "field_hot",     "ss_cold", ["t_reset=25m"], "field 10 Hz, release at the positive peak"),
     ("c3_neg_ss_cold",    RECORDS, "field_hot",     "ss_cold", ["t_reset=75m"], "field 10 Hz, release at the negative peak"),
     ("c3_neg_ff_hot",     RECORDS, "field_hot",     "ff_hot",  ["t_reset=75m"], "field 10 Hz, release at the negative peak"),
+    ("c4_pos_ss_cold",    RECORDS, "field_hold",    "ss_cold", ["t_reset=25m"], "R14, ideal hold after a positive-peak release"),
+    ("c4_neg_ss_cold",    RECORDS, "field_hold",    "ss_cold", ["t_reset=75m"], "R14, ideal hold after a negative-peak release"),
+    ("c4_pos_ff_hot",     RECORDS, "field_hold",    "ff_hot",  ["t_reset=25m"], "R14, ideal hold after a positive-peak release"),
+    ("c4_neg_ff_hot",     RECORDS, "field_hold",    "ff_hot",  ["t_reset=75m"], "R14, ideal hold after a negative-peak release"),
+    ("c5_pos_ff_hot",     RECORDS, "field_hold_mos", "ff_hot", ["t_reset=25m"], "R14, nfet hold pair after a positive-peak release"),
+    ("c5_neg_ff_hot",     RECORDS, "field_hold_mos", "ff_hot", ["t_reset=75m"], "R14, nfet hold pair after a negative-peak release"),
 ]
 
 
