@@ -103,7 +103,7 @@ converges at every corner and crossing. 0.42/20 itself gives a singular operatin
 2.5, so the outer devices are W 0.5 µm.
 
 1.13 Stored field peak decaying through the pseudo-resistors
------------------------------------------------------------
+------------------------------------------------------------
 A release of the LNA reset at a peak of the 5 mVpp, 10 Hz tone stores about 0.25 V on Cf. The row
 field_swing_peak reads 2.96% (positive peak) and 2.02% (negative peak) at ff_hot on the extracted
 core, and 2.25% and 1.83% with the schematic leaves (field_hot at t_reset 25 ms and 75 ms). The fit
@@ -209,8 +209,10 @@ element across Cf of the schematic LNA, I = ihold tanh(v/80 mV), whose bound fal
 e every 27 ms from the release to 195 ms and is zero after that, with the fit window of field_hot
 unchanged. The records c5 (benches/records/field_hold_mos.sp) use a balanced nfet_01v8 pair of
 0.42/8 in the vcm_lna well instead, with a floating gate drive from the deck that starts at vrst
-above the common source and falls by 0.3 V over the same time. The table below gives field_hot
-(vout THD) with each hold.
+above the common source and falls by 0.3 V over the same time. The records c6
+(benches/records/field_hold_cmos.sp) add a balanced pfet_01v8 pair of 0.42/8 beside it, whose
+floating drive stands 0.3 V further on and falls with the nfet one. The table below gives
+field_hot (vout THD) with each hold.
 
 ===========================  ==============  ==============  ==============  ==============
 Hold                         ss_cold         ff_hot          sf_hot_rclow    fs_hot_rclow
@@ -218,9 +220,11 @@ Hold                         ss_cold         ff_hot          sf_hot_rclow    fs_
 None                         0.03%, 0.17%    2.25%, 1.83%    1.31%, 2.77%    3.91%, 1.48%
 Ideal balanced (c4)          0.12%, 0.04%    0.78%, 0.31%    2.71%, 2.44%    2.49%, 3.43%
 nfet pair in vcm_lna (c5)    not run         1.87%, 1.48%    not run         not run
+nfet and pfet pairs (c6)     0.04%, 0.04%    0.46%, 0.67%    0.93%, 1.54%    1.36%, 1.68%
 ===========================  ==============  ==============  ==============  ==============
 
-Each cell gives the release at the positive peak and then at the negative peak. The ideal hold
+Each cell gives the release at the positive peak and then at the negative peak. The crossing
+columns come from the same decks at the corners of reports/crossings.toml. The ideal hold
 leaves −32 mV and +41 mV of the peak stored at ff_hot and ±89 mV at ss_cold, and at ff_hot a
 release at 37.5 ms, 50 ms and 62.5 ms reads 0.39%, 0.64% and 0.77%. It meets the row at both of its
 corners, but only inside the 170 ms before the window, so valid would be held low for about 3400
@@ -228,10 +232,17 @@ clock cycles after every LNA reset in the field range. At sf_hot_rclow and fs_ho
 help, because there the pseudo-resistors already rectify the live swing (field_swing_hot at the
 crossings, doc/crossings.rst). The nfet pair of c5 rectifies the swing itself. Its common source
 follows the lower of inn and out, so the out-side device conducts with its body forward-biased, and
-the hold leaves the output 105 mV to 116 mV above vcm at either release. A hold that works needs an
-element with the same current both ways down to tens of femtoamperes at 70 °C and a bias that steps
-its current down over more than two decades, which the kit's devices in a vcm_lna well do not give.
-No hold phase was built into the controller or the cells.
+the hold leaves the output 105 mV to 116 mV above vcm at either release. The pfet pair of c6
+rectifies the other way, because its common source follows the higher of inn and out. With the
+pfet drive 0.2 V, 0.3 V, 0.35 V and 0.4 V beyond the nfet one, a positive-peak release at ff_hot
+leaves the output +115 mV, +69 mV, −46 mV and −161 mV from vcm (1.74%, 0.46%, 1.01% and 1.75%).
+At 0.3 V the complementary hold meets the row at ss_cold and ff_hot on the schematic, and reads
+0.61% and 0.24% at ss_hot. The balance is set by the ratio of the pfet and nfet currents, so at the
+skewed processes it leaves the output 138 mV to 162 mV high (sf_hot_rclow) and 154 mV to 165 mV
+low (fs_hot_rclow), and both crossings miss. A hold built from c6 needs two floating gate drives
+that track each other over process and temperature and step the current down over more than two
+decades, two more diffusions on inn and on inp, and valid held low for about 170 ms in the
+controller. None of this is built, and the cells and controller are unchanged.
 
 2. Band-setting stage
 =====================

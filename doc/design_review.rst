@@ -155,10 +155,11 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        after a negative one, each through forward body bias against its vcm_lna well. A linear
        element would need about 20 TΩ at 70 °C, which the junctions on inn rule out (R17). Two
        element changes (pfets of L 0.55 µm, out-side wells on out) and a hold with a kit nfet pair
-       did not meet the row. An ideal balanced hold meets it at ss_cold and ff_hot, but it needs an
-       element and a bias that the kit's devices in a vcm_lna well do not give, and valid held low
-       for about 170 ms (doc/design_notes.rst, 1.13 to 1.15). Listed as lna_reset_field in
-       signoff/pending.
+       did not meet the row. An ideal balanced hold meets it at ss_cold and ff_hot, and so does a
+       complementary hold of kit nfet and pfet pairs with floating gate drives from the deck, whose
+       balance is set at ff_hot and fails at the skewed processes. Either needs gate drives that
+       are not built and valid held low for about 170 ms (doc/design_notes.rst, 1.13 to 1.15).
+       Listed as lna_reset_field in signoff/pending.
      - Records c3_*: release at the positive peak centres the output 242 mV high (THD 0.53%, ss_cold);
        release at the negative peak clips (THD 4.0% at ss_cold, 3.6% at ff_hot). With the
        low-threshold pair of R22, field_hot released at the negative peak (t_reset 75 ms) gives 0.09%
@@ -172,6 +173,9 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        Cf until 195 ms, schematic leaves of this revision): 0.12% and 0.04% at ss_cold, 0.78% and
        0.31% at ff_hot. Records c5_* (a balanced nfet_01v8 hold pair with a floating gate drive
        from the deck): 1.87% and 1.48% at ff_hot, with the output left 105 mV to 116 mV above vcm.
+       Records c6_* (a pfet pair beside it, its drive 0.3 V further on): 0.04% and 0.04% at ss_cold,
+       0.46% and 0.67% at ff_hot, and on the same deck 0.93% to 1.68% at sf_hot_rclow and
+       fs_hot_rclow.
        Over 30 fixed-seed mismatch samples of field_hot at ff_hot (positive peak, extracted core)
        the row reads 2.31% to 3.58%.
    * - R15

@@ -53,6 +53,10 @@ RUNS = [
     ("c4_neg_ff_hot",     RECORDS, "field_hold",    "ff_hot",  ["t_reset=75m"], "R14, ideal hold after a negative-peak release"),
     ("c5_pos_ff_hot",     RECORDS, "field_hold_mos", "ff_hot", ["t_reset=25m"], "R14, nfet hold pair after a positive-peak release"),
     ("c5_neg_ff_hot",     RECORDS, "field_hold_mos", "ff_hot", ["t_reset=75m"], "R14, nfet hold pair after a negative-peak release"),
+    ("c6_pos_ss_cold",    RECORDS, "field_hold_cmos", "ss_cold", ["t_reset=25m"], "R14, complementary hold after a positive-peak release"),
+    ("c6_neg_ss_cold",    RECORDS, "field_hold_cmos", "ss_cold", ["t_reset=75m"], "R14, complementary hold after a negative-peak release"),
+    ("c6_pos_ff_hot",     RECORDS, "field_hold_cmos", "ff_hot",  ["t_reset=25m"], "R14, complementary hold after a positive-peak release"),
+    ("c6_neg_ff_hot",     RECORDS, "field_hold_cmos", "ff_hot",  ["t_reset=75m"], "R14, complementary hold after a negative-peak release"),
 ]
 
 
