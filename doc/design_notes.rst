@@ -244,6 +244,12 @@ that track each other over process and temperature and step the current down ove
 decades, two more diffusions on inn and on inp, and valid held low for about 170 ms in the
 controller. None of this is built, and the cells and controller are unchanged.
 
+The same two decks were run once on the extracted core at ff_hot (signoff/posta.toml with the
+deck added as a bench, not kept). The ideal hold read 0.92% and 1.24%, and the complementary hold
+1.66% and 0.88%, for the positive and the negative peak. On the extracted core the live swing alone
+reads 0.89% at ff_hot (field_swing_hot), so a hold leaves almost no room there even when it
+removes the stored peak.
+
 2. Band-setting stage
 =====================
 

@@ -175,7 +175,8 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        from the deck): 1.87% and 1.48% at ff_hot, with the output left 105 mV to 116 mV above vcm.
        Records c6_* (a pfet pair beside it, its drive 0.3 V further on): 0.04% and 0.04% at ss_cold,
        0.46% and 0.67% at ff_hot, and on the same deck 0.93% to 1.68% at sf_hot_rclow and
-       fs_hot_rclow.
+       fs_hot_rclow. On the extracted core at ff_hot the c4 deck reads 0.92% and 1.24% and the c6
+       deck 1.66% and 0.88%.
        Over 30 fixed-seed mismatch samples of field_hot at ff_hot (positive peak, extracted core)
        the row reads 2.31% to 3.58%.
    * - R15
