@@ -10,7 +10,7 @@ XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps
 XMN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ctrl_load
 Vdd   vdd        0 PWL(0 0 100u {vdd})
-XCK   clk        0 bench_clock
+XCK   clk        0 bench_clock_marked
 Vmode mode_drive 0 PWL(0 0 100u {vdd} 7.01m {vdd} 7.010005m 0 18.01m 0 18.010005m {vdd})
 Vrstn rstn_drive 0 PWL(0 0 120u 0 120.005u {vdd})
 Rmode mode_drive mode  1k
@@ -30,12 +30,16 @@ Cw_rst_bpf   rst_bpf   0 10f
 Cw_park      park      0 10f
 Cw_valid     valid     0 20f
 
-* KLU solves the matrix of the controller's standard cells faster
-.option klu
+* KLU solves the matrix of the controller's standard cells faster, and
+* bypass skips the cells whose terminals hold still. At reltol 1e-3 and
+* 3e-4 the flops still took their data on some falling edges, with Newton
+* settling the master and slave latches of a flop at mid-rail within one
+* step while its clock held still, so reltol is 1e-4.
+.option klu bypass=1 reltol=1e-4
 
 .control
 set num_threads=1
-save v(clk) v(rst_n) v(mode) v(mode_sync) v(rst_pre) v(rst_lna) v(rst_bpf) v(park) v(valid) i(vdd)
+save v(clk) v(rst_n) v(mode) v(mode_sync) v(rst_pre) v(rst_lna) v(rst_bpf) v(park) v(valid) v(vdd) i(vdd)
 tran 1u 23m 0 5u uic
 wrdata ctrl.txt v(clk) v(rst_n) v(mode) v(mode_sync) v(rst_pre) v(rst_lna) v(rst_bpf) v(park) v(valid)
 let supply = -v(vdd) * i(vdd)

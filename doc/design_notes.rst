@@ -300,15 +300,70 @@ and every one of them is a BSIM4 instance with its body resistor network, so the
 iterations each, two thirds of the time in device loading), and channel at tt with the controller did
 not finish within its 8 minutes. KLU cut a run to 18.6 s. The flow now synthesises for area, keeps
 the state binary, leaves the ports unbuffered and builds the clock tree from clkbuf_2 without dummy
-loads, which brings the block to 1124 transistors. channel at tt still ran past its 8 minutes with
-KLU, so channel and channel_modes keep driving posta_core until the controller is fast enough.
+loads, which brings the block to 1124 transistors.
+
+The solver settings that the cells need (Section 5.2) make the controller dearer still. The first
+2.5 ms of channel at tt were run twice on one core, on posta_core as the bench drives it and on
+posta_channel with the marked clock, reltol 1e-4 and bypass, both with the extracted LNA leaves and
+without KLU. The table gives the solver's counts.
+
+=============================  ===========  =============
+2.5 ms of channel, tt          posta_core   posta_channel
+=============================  ===========  =============
+Run time                       23.9 s       524 s
+Accepted time points           4760         15290
+Newton iterations              25134        94918
+Device loading                 16.4 s       284 s
+Matrix factoring               3.8 s        128 s
+=============================  ===========  =============
+
+Each iteration loads in 3.0 ms instead of 0.65 ms, and the tighter reltol triples the time points,
+so the 15 ms of channel would take about 50 minutes against the bench's 8. The whole channel
+bench on posta_core took 148 s at tt on one core (signoff sim, 29140 time points: gain 60.14 dB,
+start-up 5.33 ms, lna_release 0.378 mV, 15.46 µW). channel and channel_modes therefore keep
+driving posta_core, and the controller's cells are judged by ctrl_cells alone.
 
 5.2 Standard-cell controller restarting its sequence
 ----------------------------------------------------
 In ctrl_cells at tt (23 ms from a supply ramp, one sample), the 1124-transistor netlist released
-rst_pre at 4.35 ms instead of 1.80 ms, asserted it again at 5.38 ms and never released rst_lna. The
-same routed netlist passes the model bench in Icarus with no failure, so the fault is electrical and
-not logical. The cause is not found yet.
+rst_pre at 4.35 ms instead of 1.80 ms, asserted it again at 5.38 ms and never released rst_lna,
+while the same routed netlist passes the model bench in Icarus. The netlist is not at fault. Every
+cell pin, VPB and VNB included, is joined by name as the kit's cell netlist orders them, and the tie
+cell and every SPEF net are kept. Runs of the deck cut to 0.6 ms, with the internal nodes of the
+flops saved, showed two faults of the simulation instead.
+
+First, ngspice drops the breakpoint at the end of some clock edges. At the first corner of each
+period a PULSE source counts whole periods with a floor that rounds down at some periods, so it
+then asks for a breakpoint within the minimum break of the present time, which is ignored. The bench
+clock alone into an RC missed 125 of 2799 falling edges in 70 ms, the first at 275 µs and 425 µs. In
+the controller run the step that began at 425 µs lasted 5.98 ns and took the whole 5 ns edge, and
+count_2 changed on that falling edge.
+
+Second, where both breakpoints were in place, flops still changed on falling edges at reltol 1e-3.
+At 125 µs, 5 µs after rst_n rose, a step of 1.3 ns at the start of a falling edge moved the master
+latch of the reset synchroniser from 1.8 V to 0.73 V and its slave from 0 to 0.84 V while the flop's
+own clock was still high, and the next steps resolved both the wrong way. The toggling count_0 was
+then clocked on every falling edge. The leaf clock's overshoot (1.93 V in these runs) comes from the
+same coarse steps at an edge and is not a cause.
+
+Fix: the controller benches take bench_clock_marked (benches/parts/bench_parts.sp), the bench clock
+with a second PULSE source whose corners fall on the clock's falling edges in the middle of its own
+period, so that every edge keeps both breakpoints. With it the RC missed no edge in 70 ms. The
+decks also set reltol 1e-4 and bypass. The 0.6 ms runs of the controller alone at tt, with KLU, are
+listed below (the run times were taken while other jobs shared the machine).
+
+======================================  ===========  ========  ==============================
+Settings                                Time points  Run time  Flop changes on a falling edge
+======================================  ===========  ========  ==============================
+reltol 1e-4, bench clock                1384         38 s      1 (edge at 425 µs missed)
+marked clock                            771          24 s      17
+marked clock, gear integration          955          28 s      24
+marked clock, trtol 1                   1407         36 s      10
+marked clock, bypass                    776          21 s      10
+marked clock, reltol 3e-4, bypass       1065         34 s      5
+marked clock, reltol 1e-4               1459         38 s      0
+marked clock, reltol 1e-4, bypass       1459         24 s      0
+======================================  ===========  ========  ==============================
 
 5.3 Band-stage plate on a change to the spike range
 ---------------------------------------------------

@@ -198,6 +198,42 @@ def ctrl_cells(folder):
     emit("sequence_errors", sum(figures[name] != value for name, value in CTRL_EXPECTED.items()))
 
 
+def ctrl_powerup(folder):
+    """Preset and weak-reset lengths in clock cycles after power-up, and
+    every later assertion of rst_pre or rst_lna, which a restart of the
+    sequence would make."""
+    time, values = measure.read_wrdata(folder / "ctrl.txt", 9)
+    clock, pins = values[0], values[1:]
+    edges = measure.falling_edges(time, clock, vdd() / 2)
+    bits = {name: np.interp(edges, time, pin) > vdd() / 2 for name, pin in zip(CTRL_PINS, pins)}
+    figures = ctrl_powerup_phases(bits)
+    for name, value in figures.items():
+        emit(name, value)
+    errors = sum(int(figures[name] != CTRL_EXPECTED[name]) for name in ["preset_cycles", "settle_cycles"])
+    emit("powerup_errors", errors + figures["restarts"])
+
+
+def ctrl_powerup_phases(bits):
+    def first(name, level, after=0):
+        found = np.nonzero(bits[name][after:] == level)[0]
+        if found.size == 0:
+            raise measure.MeasureError(f"{name} never goes {int(level)} after cycle {after}")
+        return after + found[0]
+
+    def rises(name, after):
+        tail = bits[name][after:].astype(int)
+        return int(np.count_nonzero(np.diff(tail) > 0))
+
+    release = first("rst_n", True)
+    preset_end = first("rst_pre", False, release)
+    settle_end = first("rst_lna", False, preset_end)
+    return {
+        "preset_cycles": preset_end - release,
+        "settle_cycles": settle_end - preset_end,
+        "restarts": rises("rst_pre", preset_end) + rises("rst_lna", settle_end),
+    }
+
+
 def ctrl_phases(bits):
     """Cycles between the controller's events, from one boolean a cycle for
     each pin. The range changes to field and then back to spike."""
@@ -275,6 +311,7 @@ BENCHES = {
     "channel_modes": channel_modes,
     "modes_spike": modes_spike,
     "ctrl_cells": ctrl_cells,
+    "ctrl_powerup": ctrl_powerup,
 }
 
 

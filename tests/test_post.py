@@ -201,3 +201,41 @@ def test_ctrl_cells_counts_errors(folder, capsys):
     result = figures(capsys)
     assert result["spike_park_cycles"] == 16
     assert result["sequence_errors"] == 1
+
+
+def write_ctrl(folder, bits, cycles):
+    time = np.arange(0, cycles * 50e-6, 1e-6)
+    index = np.minimum((time // 50e-6).astype(int), cycles - 1)
+    pins = [np.where(bits[name][index], VDD, 0.0) for name in post.CTRL_PINS]
+    write_columns(folder / "ctrl.txt", time, [clock(time), *pins])
+
+
+def test_ctrl_powerup_of_the_expected_sequence(folder, capsys):
+    write_ctrl(folder, ctrl_bits(), 72)
+    assert post.main(["post", "ctrl_powerup"]) == 0
+    result = figures(capsys)
+    assert result["preset_cycles"] == 34
+    assert result["settle_cycles"] == 32
+    assert result["restarts"] == 0
+    assert result["powerup_errors"] == 0
+
+
+def test_ctrl_powerup_counts_a_restart_and_a_late_release(folder, capsys):
+    bits = ctrl_bits()
+    bits["rst_pre"][:2 + 51] = True
+    bits["rst_pre"][60:64] = True
+    write_ctrl(folder, bits, 72)
+    assert post.main(["post", "ctrl_powerup"]) == 0
+    result = figures(capsys)
+    assert result["preset_cycles"] == 51
+    assert result["restarts"] == 1
+    assert result["powerup_errors"] == 3
+
+
+def test_ctrl_powerup_without_a_release_fails(folder):
+    bits = ctrl_bits()
+    bits["rst_lna"][:] = True
+    write_ctrl(folder, bits, 72)
+    assert post.main(["post", "ctrl_powerup"]) == 1
+    (folder / "ctrl.txt").write_text("0 1.8 0\n")
+    assert post.main(["post", "ctrl_powerup"]) == 1

@@ -42,6 +42,21 @@ Vclk ck vss PULSE({vdd} 0 25u 5n 5n 24.995u 50u)
 Rclk ck clk 1k
 .ends bench_clock
 
+* The same clock with every edge resolved. At the first corner of a period
+* ngspice rounds the period count of a PULSE down at some periods (275 us,
+* 425 us, 1025 us, 125 of 2799 edges in 70 ms) and drops the breakpoint at
+* the end of that edge, so one step of several nanoseconds takes the whole
+* falling edge. The marker's own corners fall on the clock's falling edges in
+* the middle of its period, where the count is exact, so both breakpoints of
+* every edge are kept. The controller's kit flops need it, because a falling
+* edge taken in one step clocks them on that edge too.
+.subckt bench_clock_marked clk vss
+Vclk  ck   vss PULSE({vdd} 0 25u 5n 5n 24.995u 50u)
+Rclk  ck   clk 1k
+Vmark mark vss PULSE(0 {vdd} 0 5n 5n 24.995u 50u)
+Rmark mark vss 1meg
+.ends bench_clock_marked
+
 * Held clock for the .ac and .noise runs, sampler tracking
 .subckt bench_clock_high clk vss
 Vclk ck vss {vdd}

@@ -8,12 +8,12 @@
 .param t_change=31.25m
 Vdd   vdd        0 {vdd}
 Vsrc  tissue     0 dc 0 SIN(0 2.5m 40)
-XCK   clk        0 bench_clock
+XCK   clk        0 bench_clock_marked
 Vmode mode_drive 0 PWL(0 0 {t_change-125u} 0 {t_change-125u+5n} {vdd})
 Vrstn rstn_drive 0 PWL(0 0 10u 0 10.005u {vdd})
 
-* KLU solves the matrix of the controller's standard cells faster
-.option klu
+* solver settings of the controller's cells, as in ctrl_cells
+.option klu bypass=1 reltol=1e-4
 
 .control
 set num_threads=1
