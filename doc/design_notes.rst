@@ -549,3 +549,34 @@ The model's loop deck instantiates posta_clkgen and posta_bpf itself. When the p
 to both cells, the deck kept the old pin lists, ngspice read an incomplete netlist and the model
 bench exited with an error at tt. The deck now passes park and its buffered pair the way the other
 benches do (park tied to rst_bpf).
+
+6.4 Bias-sink 1/f noise at fs_hot_rchigh
+----------------------------------------
+The model at the 13 crossings read snr_50uv 8.53 at fs_hot_rchigh, where the bias-sink term made
+5.14 µVrms of the 5.99 µVrms at the tissue. The sink units on ibias were W 1, L 4. Every unit on
+ibias is now W 2, L 8, at the same W/L, so each carries the same current with a quarter of the 1/f
+drain noise. The supply power at tt is unchanged (15.45 µW, channel at tt).
+
+Fix results, from ``python3 -m posta.crossings --benches model`` on the extracted LNA leaves
+(revision 884eae2): snr_50uv 13.17 at fs_hot_rchigh (spice 4.12 µVrms) and 17.8 or more at the
+other crossings, agree_db 1.04 dB to 1.39 dB. noise_spike at tt fell from 3.35 µVrms to 2.78 µVrms.
+
+The model now reads low by more than before (1.19 dB at tt against 0.81 dB), because the terms it
+leaves out weigh more beside the smaller bias term. A .noise run of noise_spike at tt with
+per-device contributions splits the 2.78 µVrms at the tissue as follows.
+
+================================  ===========  ========================================
+Source                            Transistors  Model
+================================  ===========  ========================================
+Input pair, thermal               1.88 µVrms   1.87 µVrms with the mirror and resistors
+Input pair, 1/f                   1.05 µVrms   0.92 µVrms with the mirror
+Mirror devices, thermal and 1/f   0.34 µVrms   in the rows above
+Degeneration and other resistors  0.96 µVrms   in the thermal row
+LNA tail, pfet W 2.5 L 4          0.57 µVrms   not modelled
+Bias sink and reference           1.25 µVrms   1.23 µVrms
+Band-setting stage                0.35 µVrms   not modelled
+================================  ===========  ========================================
+
+The resistor figure is the remainder of the total, because ngspice lists no contribution for the
+extracted resistors. The tail and the band stage are outside the form of Kim and Kim and are not
+added to the model.
