@@ -34,8 +34,9 @@ Cw_valid     valid     0 20f
 * bypass skips the cells whose terminals hold still. At reltol 1e-3 and
 * 3e-4 the flops still took their data on some falling edges, with Newton
 * settling the master and slave latches of a flop at mid-rail within one
-* step while its clock held still, so reltol is 1e-4.
-.option klu bypass=1 reltol=1e-4
+* step while its clock held still. At 1e-4 a toggling count bit still stuck
+* in some mismatch samples, so reltol is 1e-5.
+.option klu bypass=1 reltol=1e-5
 
 .control
 set num_threads=1

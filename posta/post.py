@@ -185,13 +185,20 @@ def modes_spike(folder):
     emit("worst_change_mv", 1e3 * np.max(np.abs((out - vcm)[during])))
 
 
-def ctrl_cells(folder):
-    """Phase lengths of the controller in clock cycles, from the outputs
-    sampled in the middle of each cycle."""
+def ctrl_bits(folder):
+    """Each controller pin as one boolean a cycle, sampled at the falling
+    clock edges in the middle of the cycle."""
     time, values = measure.read_wrdata(folder / "ctrl.txt", 9)
     clock, pins = values[0], values[1:]
     edges = measure.falling_edges(time, clock, vdd() / 2)
     bits = {name: np.interp(edges, time, pin) > vdd() / 2 for name, pin in zip(CTRL_PINS, pins)}
+    return bits
+
+
+def ctrl_cells(folder):
+    """Phase lengths of the controller in clock cycles, from the outputs
+    sampled in the middle of each cycle."""
+    bits = ctrl_bits(folder)
     figures = ctrl_phases(bits)
     for name, value in figures.items():
         emit(name, value)
@@ -202,10 +209,7 @@ def ctrl_powerup(folder):
     """Preset and weak-reset lengths in clock cycles after power-up, and
     every later assertion of rst_pre or rst_lna, which a restart of the
     sequence would make."""
-    time, values = measure.read_wrdata(folder / "ctrl.txt", 9)
-    clock, pins = values[0], values[1:]
-    edges = measure.falling_edges(time, clock, vdd() / 2)
-    bits = {name: np.interp(edges, time, pin) > vdd() / 2 for name, pin in zip(CTRL_PINS, pins)}
+    bits = ctrl_bits(folder)
     figures = ctrl_powerup_phases(bits)
     for name, value in figures.items():
         emit(name, value)

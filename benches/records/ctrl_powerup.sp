@@ -30,7 +30,7 @@ Cw_park      park      0 10f
 Cw_valid     valid     0 20f
 
 * same solver settings as ctrl_cells
-.option klu bypass=1 reltol=1e-4
+.option klu bypass=1 reltol=1e-5
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ Vmode mode_drive 0 PWL(0 0 {t_change-125u} 0 {t_change-125u+5n} {vdd})
 Vrstn rstn_drive 0 PWL(0 0 10u 0 10.005u {vdd})
 
 * solver settings of the controller's cells, as in ctrl_cells
-.option klu bypass=1 reltol=1e-4
+.option klu bypass=1 reltol=1e-5
 
 .control
 set num_threads=1
