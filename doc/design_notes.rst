@@ -497,7 +497,7 @@ same coarse steps at an edge and is not a cause.
 Fix: the controller benches take bench_clock_marked (benches/parts/bench_parts.sp), the bench clock
 with a second PULSE source whose corners fall on the clock's falling edges in the middle of its own
 period, so that every edge keeps both breakpoints. With it the RC missed no edge in 70 ms. The
-decks also set reltol 1e-4 and bypass. The 0.6 ms runs of the controller alone at tt, with KLU, are
+decks also set reltol 1e-4 and bypass (1e-5 since 5.4). The 0.6 ms runs of the controller alone at tt, with KLU, are
 listed below (the run times were taken while other jobs shared the machine).
 
 ======================================  ===========  ========  ==============================
@@ -522,6 +522,43 @@ driven in the controller's sequence, 5 mVpp at 40 Hz, change at the 31.25 ms pea
 sample more than 10 mV off the settled response after valid rose, at tt and ss_cold. The band-stage
 output stayed within 274 mV (tt) and 267 mV (ss_cold) of vcm between the change and valid, and
 within 349 mV and 339 mV after valid, where the 40 Hz tone passes the spike highpass.
+
+5.4 Count bit stuck over mismatch, and the channel on posta_channel
+-------------------------------------------------------------------
+Over 30 fixed-seed mismatch samples of ctrl_powerup at tt with the settings of 5.2 (marked clock,
+reltol 1e-4, bypass, KLU), 19 samples gave the sequence exactly (preset 34 cycles from the rst_n
+edge, settle 32), 4 released rst_pre early or late (23, 26 and 33 cycles, one restart) and 7 never
+released it. Sample 3 was run again with the count and phase flops saved. At reltol 1e-4 count_0
+toggled once and then stuck, so the count held at 1. At reltol 1e-5 the same sample counted 0 to 15
+in the first 1 ms, as in the RTL. The failure comes from the solver and not from the cells, and every controller deck now
+sets reltol 1e-5 (a 1 ms run of sample 3 in 150 s against 113 s at 1e-4, on one core).
+
+Three settings at reltol 1e-3 were tried on the nominal sample over the first 3.6 ms, because a
+charge tolerance below the 1e-14 C default covers the femtocoulomb nodes of the flops without a
+tighter reltol. None held the sequence. The table lists them with the run at reltol 1e-4 (four runs together on
+8 cores).
+
+=======================================  ==============================  ========
+Settings, with the marked clock and KLU  Sequence                        Run time
+=======================================  ==============================  ========
+reltol 1e-3                              rst_pre never released          211 s
+reltol 1e-3, chgtol 1e-16                rst_lna never released          264 s
+reltol 1e-3, chgtol 1e-16, bypass        preset 29 cycles instead of 34  210 s
+reltol 1e-4, bypass                      exact                           374 s
+=======================================  ==============================  ========
+
+The channel bench was run whole on posta_channel as the record channel_ctrl (reports/records.toml,
+extracted LNA leaves) at tt with reltol 1e-4, before the change to 1e-5. The controller released
+rst_lna 68 cycles after the start of the run and raised valid 64 cycles later, and the sampled gain
+at 1 kHz was 60.09 dB. The run took 4320 s on one core (90990 time points) against 148 s for the
+bench on posta_core. The held samples in the last 5 ms wandered by up to ±12 mV about the fitted
+tone, where the posta_core bench stays within ±5 mV, so start-up within 2% was not reached and the
+post reported no start-up time. The cause of that wander is not found.
+
+At that rate channel_modes (66.3 ms) would take over 5 hours, and both benches exceed the 30 minutes
+that one signoff run may take and the 30 minutes of the whole CI run. channel and channel_modes
+therefore keep driving posta_core, and the controller's cells are judged in the records ctrl_cells,
+ctrl_powerup and channel_ctrl outside CI.
 
 6. Noise model and its benches
 ==============================
