@@ -531,7 +531,11 @@ edge, settle 32), 4 released rst_pre early or late (23, 26 and 33 cycles, one re
 released it. Sample 3 was run again with the count and phase flops saved. At reltol 1e-4 count_0
 toggled once and then stuck, so the count held at 1. At reltol 1e-5 the same sample counted 0 to 15
 in the first 1 ms, as in the RTL. The failure comes from the solver and not from the cells, and every controller deck now
-sets reltol 1e-5 (a 1 ms run of sample 3 in 150 s against 113 s at 1e-4, on one core).
+sets reltol 1e-5 (a 1 ms run of sample 3 in 150 s against 113 s at 1e-4, on one core). Over the same 30
+samples at reltol 1e-5 every sample gave preset 34 cycles, settle 32 and no restart (about 9 minutes
+a sample on one core). The record prints counts alone, so signoff reads the row as not measured,
+because equal counts cannot show that mismatch acted. The samples at 1e-4 differed among themselves
+with the same seeds, which shows that it did.
 
 Three settings at reltol 1e-3 were tried on the nominal sample over the first 3.6 ms, because a
 charge tolerance below the 1e-14 C default covers the femtocoulomb nodes of the flops without a

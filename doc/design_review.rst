@@ -159,7 +159,7 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        complementary hold of kit nfet and pfet pairs with floating gate drives from the deck, whose
        balance is set at ff_hot and fails at the skewed processes. Either needs gate drives that
        are not built and valid held low for about 170 ms (doc/design_notes.rst, 1.13 to 1.15).
-       Listed as lna_reset_field in signoff/pending.
+       The row stays in signoff/pending with those three attempts. Listed as lna_reset_field in signoff/pending.
      - Records c3_*: release at the positive peak centres the output 242 mV high (THD 0.53%, ss_cold);
        release at the negative peak clips (THD 4.0% at ss_cold, 3.6% at ff_hot). With the
        low-threshold pair of R22, field_hot released at the negative peak (t_reset 75 ms) gives 0.09%
