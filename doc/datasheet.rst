@@ -185,33 +185,32 @@ sink, which reaches the output through the LNA's bias mirror and which the paper
 The rows model_agree and model_snr_stretch of Table 5.1 give its figures at the five corners.
 
 The table gives the model's terms at tt, from ``signoff sim signoff/posta.toml model --corner tt``
-with the LNA leaves extracted (revision 66a6e36).
+with the LNA leaves extracted (revision 884eae2, the circuits of this revision).
 
 ==================================  ==================
 Term                                Value at tt
 ==================================  ==================
 Pair and mirror, thermal            1.87 µVrms
 Pair and mirror, 1/f                0.92 µVrms
-Bias sink                           2.23 µVrms
-Model total                         3.06 µVrms
-Transistors (.noise of channel)     3.34 µVrms
+Bias sink                           1.23 µVrms
+Model total                         2.42 µVrms
+Transistors (.noise of channel)     2.78 µVrms
 gm1, gm3, degenerated Gm3           31.1, 42.0, 4.03 µS
 Degeneration R                      191 kΩ
 K_p, K_n                            1.12e-24, 2.69e-25
-Closed-loop poles, zero             17.3 kHz, 235 kHz, 642 kHz
+Closed-loop poles, zero             17.2 kHz, 399 kHz, 356 kHz
 Electrode divider                   0.909
 ==================================  ==================
 
-The bias sink is the largest single term, about 46% of the noise power at tt, and reaches 5.14 µVrms
-of the 5.99 µVrms at the fs, 1.62 V, 70 °C crossing with high resistance and capacitance. Larger
-sink devices or a filtered LNA bias line would lower it. The model reads 0.7 dB to 1.0 dB below the
-transistors, because it leaves out the LNA's tail and second-stage devices, the band stage and the
+The bias sink units on ibias are W 2, L 8, which leaves the sink's noise about a fifth of the noise power
+at tt (1.25 µVrms of 2.78 µVrms in a .noise run with per-device contributions). The model reads 1.0 dB to 1.4 dB below the transistors, because it leaves out the LNA's
+tail (about 0.57 µVrms at tt), its second-stage devices, the band stage (about 0.35 µVrms) and the
 buffer.
 
 The SNR figures are peak over rms noise of a biphasic spike arriving through the electrode and
 filtered by the channel's AC response with the clock held, so signal and noise both see the spike
-band of 300 Hz to 5 kHz. At tt the model gives an SNR of 15.8, 31.6, 63.2 and 158 for spikes of 50,
-100, 200 and 500 µV.
+band of 300 Hz to 5 kHz. At tt the model gives an SNR of 19.9, 39.8, 79.6 and 199 for spikes of 50,
+100, 200 and 500 µV (same run).
 
 7. Largest signals
 ==================
@@ -222,6 +221,9 @@ The table gives the largest tone peak at the tissue with 1% THD in each range, f
 tone-limit`` on revision bd4f671 (extracted LNA leaves, other blocks from schematic). It runs
 tone_swing (1 kHz) and field_hot (10 Hz, LNA reset released at a zero crossing) at three peaks and
 two more between the last two that bracket 1%, and interpolates the THD on logarithmic scales.
+That revision predates the complementary buffer pairs and the bias units of W 2, L 8. Two runs of
+``make tone-limit`` on this revision stopped when a tone_swing run passed its time-out of 6 minutes
+on a machine shared with other simulations, so the table has not been remade.
 
 =======  ==================  ==================
 Corner   Spike range, 1 kHz  Field range, 10 Hz

@@ -437,6 +437,16 @@ bias units of that revision made each transient about twice as long (tone_spike 
 minutes were set from timed runs under load (6, 8, 8 and 20), in which the clean CI run finished
 the channel's rows in 553 s on 8 cores.
 
+4.7 Transient benches past their time-outs on a slower machine
+--------------------------------------------------------------
+A clean-clone CI run of revision 268a819 stopped tone_spike, sweep_spike, channel and channel_modes
+at their time-outs of 6, 8, 8 and 20 minutes at most corners, and the spec stage took 2394 s. The
+circuits were not the cause. The same tone_spike deck at tt, run alone on one core with ngspice,
+took 4 min 39 s with the bias units of W 2, L 8 and 4 min 28 s with the former W 1, L 4 units
+(23219 and 23206 time points), against 91 s on the machine where the minutes were set. The minutes
+of those benches and of tone_swing, whose runs took 4.5 minutes in the same CI run, were raised to
+15, 20, 20, 30 and 15.
+
 5. Controller
 =============
 

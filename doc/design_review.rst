@@ -307,7 +307,11 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - tests/test_model.py holds a degenerated mirror of known answer. Row model_agree: 0.66 dB to
        0.98 dB over the five corners (model 3.06 µVrms against 3.34 µVrms at tt), 0.71 dB to 0.85 dB
        over 30 samples at tt, and 0.55 dB to 1.03 dB at the thirteen crossings (``signoff sim`` of
-       the model bench, extracted LNA leaves).
+       the model bench, extracted LNA leaves). With the bias units of W 2, L 8 (doc/design_notes.rst, 6.4) the
+       model reads 2.42 µVrms against 2.78 µVrms at tt (1.19 dB) and 1.33 dB at ff_hot (``signoff
+       sim`` of the model bench, revision 884eae2), and 1.04 dB to 1.39 dB at the thirteen
+       crossings, with snr_50uv 13.2 or more (``python3 -m posta.crossings --benches model``). The
+       LNA tail and the band stage, which the model leaves out, make most of the difference.
    * - R25
      - The diode_ps2dn well estimates in posta_lna_fb are not extracted by Magic, so LVS of the drawn
        leaf fails on four devices.
