@@ -447,6 +447,11 @@ took 4 min 39 s with the bias units of W 2, L 8 and 4 min 28 s with the former W
 of those benches and of tone_swing, whose runs took 4.5 minutes in the same CI run, were raised to
 15, 20, 20, 30 and 15.
 
+The next clean-clone run (revision e294804, 2566 s for the spec stage) met every row that ran, but
+channel_modes at tt passed the 30 minutes that one signoff run may take, and stab_lna at ss_cold
+its 1 minute, which is now 3. channel_modes simulates 66.3 ms of the channel, and on this machine
+it needs a shorter deck or a faster machine. Its row function_modes is not measured here.
+
 5. Controller
 =============
 
