@@ -8,7 +8,7 @@ CONFIG  := signoff/posta.toml
 CORE    := signoff/posta_lna.toml
 TABLES  := build/tables
 
-.PHONY: all tables sizing layout ctrl channel test unit signoff oppoint records crossings tone-limit datasheet clean
+.PHONY: all tables sizing layout ctrl channel test unit signoff oppoint records ctrl-mc crossings tone-limit datasheet clean
 
 all: sizing
 
@@ -72,6 +72,10 @@ oppoint:
 
 records:
 	$(PYTHON) -m posta.records --out build/records
+
+# power-up sequence of the routed cells over 30 mismatch samples at tt
+ctrl-mc: ctrl
+	$(SIGNOFF) sim reports/records.toml ctrl_powerup --corner tt --out build/ctrl_mc
 
 # every bench at every crossing of reports/crossings.toml, on 3 cores
 crossings:

@@ -76,6 +76,14 @@ def held_samples(time, clock, held, threshold, delay, start=0.0):
 #  Tones
 # ------------------------------------------------------------------------------
 
+def tone_columns(time, frequency, harmonics):
+    columns = []
+    for k in range(1, harmonics + 1):
+        phase = 2 * np.pi * k * frequency * time
+        columns += [np.sin(phase), np.cos(phase)]
+    return columns
+
+
 def harmonic_fit(time, values, frequency, harmonics=1):
     """Least-squares fit of an offset and harmonics 1..harmonics of a tone.
     Returns the offset and the complex amplitude of each harmonic, with
@@ -84,13 +92,25 @@ def harmonic_fit(time, values, frequency, harmonics=1):
     values = np.asarray(values, float)
     if time.size < 2 * harmonics + 2:
         raise MeasureError("too few samples for the fit")
-    columns = [np.ones_like(time)]
-    for k in range(1, harmonics + 1):
-        phase = 2 * np.pi * k * frequency * time
-        columns += [np.sin(phase), np.cos(phase)]
+    columns = [np.ones_like(time)] + tone_columns(time, frequency, harmonics)
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
     amplitudes = solution[1::2] + 1j * solution[2::2]
     return solution[0], amplitudes
+
+
+def drift_fit(time, values, frequency, harmonics=1):
+    """Fit of a straight baseline and harmonics 1..harmonics of a tone.
+    Returns the baseline at the middle of the record, its slope per second
+    and the complex amplitude of each harmonic."""
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if time.size < 2 * harmonics + 3:
+        raise MeasureError("too few samples for the fit")
+    middle = 0.5 * (time[0] + time[-1])
+    columns = [np.ones_like(time), time - middle] + tone_columns(time, frequency, harmonics)
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    amplitudes = solution[2::2] + 1j * solution[3::2]
+    return solution[0], solution[1], amplitudes
 
 
 def harmonic_values(time, offset, amplitudes, frequency):
@@ -102,9 +122,13 @@ def harmonic_values(time, offset, amplitudes, frequency):
     return values
 
 
-def thd_percent(time, values, frequency, highest=9):
-    """THD in percent from harmonics 2 to highest of a sampled tone."""
-    _, amplitudes = harmonic_fit(time, values, frequency, highest)
+def thd_percent(time, values, frequency, highest=9, drift=False):
+    """THD in percent from harmonics 2 to highest of a sampled tone, with a
+    straight baseline in the fit when drift is set."""
+    if drift:
+        _, _, amplitudes = drift_fit(time, values, frequency, highest)
+    else:
+        _, amplitudes = harmonic_fit(time, values, frequency, highest)
     fundamental = abs(amplitudes[0])
     if fundamental == 0:
         raise MeasureError("no fundamental")

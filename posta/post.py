@@ -281,13 +281,23 @@ def field_hot(folder):
     time, (lna, out, vcm, source) = measure.read_wrdata(folder / "levels.txt", 4)
     window = time >= time[-1] - 0.2
     t, relative = time[window], (lna - vcm)[window]
-    offset, amplitudes = measure.harmonic_fit(t, relative, frequency, 1)
-    emit("lna_shift_mv", 1e3 * offset)
+    centre, slope, amplitudes = measure.drift_fit(t, relative, frequency, 1)
+    emit("lna_shift_mv", 1e3 * centre)
+    emit("lna_center_mv", 1e3 * abs(centre))
+    emit("lna_drift_mv_s", 1e3 * slope)
     emit("lna_peak_mv", 1e3 * abs(amplitudes[0]))
     emit("lna_low_mv", 1e3 * relative.min())
     emit("lna_high_mv", 1e3 * relative.max())
-    emit("field_gain_db", tone_gain(t, (out - vcm)[window], source[window], frequency))
-    emit("field_thd_pct", measure.thd_percent(t, (out - vcm)[window], frequency, 5))
+
+    # The stored peak and the rectified centre still move in the window, so
+    # the distortion fit carries a straight baseline. The plain fit stays
+    # printed as field_thd_raw_pct.
+    field = (out - vcm)[window]
+    _, _, out_amplitudes = measure.drift_fit(t, field, frequency, 1)
+    _, into = measure.harmonic_fit(t, source[window], frequency, 1)
+    emit("field_gain_db", measure.gain_db(abs(out_amplitudes[0]), abs(into[0])))
+    emit("field_thd_pct", measure.thd_percent(t, field, frequency, 5, drift=True))
+    emit("field_thd_raw_pct", measure.thd_percent(t, field, frequency, 5))
 
 
 def lna_swing(folder):

@@ -39,6 +39,43 @@ def test_thd_ignores_harmonics_above_ninth():
     assert measure.thd_percent(time, values, 1e2 * 10) == pytest.approx(0.5, rel=1e-6)
 
 
+def test_drift_fit_centre_and_slope():
+    time, values = sampled_tone(0.25, 1e3, [(3, 0.01)])
+    values += 0.05 * (time - time[0]) / (time[-1] - time[0]) - 0.02
+    centre, slope, amplitudes = measure.drift_fit(time, values, 1e3, 5)
+    span = time[-1] - time[0]
+    assert centre == pytest.approx(0.9 + 0.025 - 0.02, abs=1e-9)
+    assert slope == pytest.approx(0.05 / span, rel=1e-6)
+    assert abs(amplitudes[0]) == pytest.approx(0.25, rel=1e-6)
+
+
+def test_drift_fit_falling_ramp_has_negative_slope():
+    time, values = sampled_tone(0.25, 1e3)
+    values -= 30.0 * time
+    _, slope, _ = measure.drift_fit(time, values, 1e3)
+    assert slope == pytest.approx(-30.0, rel=1e-6)
+
+
+def test_thd_with_drift_reads_no_distortion_of_a_ramp():
+    time, values = sampled_tone(0.25, 1e3)
+    values += 0.2 * time / time[-1]
+    assert measure.thd_percent(time, values, 1e3, 5) > 1
+    assert measure.thd_percent(time, values, 1e3, 5, drift=True) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_thd_with_drift_reads_third_harmonic_over_a_ramp():
+    time, values = sampled_tone(0.25, 1e3, [(3, 0.01)])
+    values -= 0.05 * time / time[-1]
+    assert measure.thd_percent(time, values, 1e3, 5, drift=True) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_drift_fit_too_short_fails():
+    time, values = sampled_tone(0.25, 1e3, count=12)
+    with pytest.raises(measure.MeasureError):
+        measure.drift_fit(time, values, 1e3, 5)
+    assert measure.harmonic_fit(time, values, 1e3, 5)[1].size == 5
+
+
 def test_gain_db_sign_and_order():
     assert measure.gain_db(0.25, 250e-6) == pytest.approx(60.0)
     assert measure.gain_db(250e-6, 0.25) == pytest.approx(-60.0)

@@ -97,6 +97,43 @@ def test_lna_swing_clipped_top_reads_high(folder, capsys):
     assert figures(capsys)["swing_thd_pct"] > 3
 
 
+def write_field(folder, lna_ramp, out_ramp, third=0.0):
+    time = np.arange(0, 0.4, 1e-4)
+    vcm = np.full_like(time, 0.9)
+    phase = 2 * np.pi * 10 * time
+    lna = vcm + 0.012 + 0.25 * np.sin(phase) + lna_ramp * time
+    out = vcm + 0.25 * np.sin(phase) + third * 0.25 * np.sin(3 * phase) + out_ramp * time
+    write_columns(folder / "levels.txt", time, [lna, out, vcm, 2.5e-3 * np.sin(phase)])
+
+
+def test_field_hot_reads_a_drifting_tone_clean(folder, capsys):
+    write_field(folder, -0.25, 0.25)
+    assert post.main(["post", "field_hot"]) == 0
+    result = figures(capsys)
+    assert result["field_thd_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert result["field_thd_raw_pct"] > 2
+    assert result["field_gain_db"] == pytest.approx(40.0, abs=0.01)
+    assert result["lna_drift_mv_s"] == pytest.approx(-250.0, rel=1e-4)
+    assert result["lna_shift_mv"] == pytest.approx(12.0 - 0.25 * 300, rel=1e-3)
+    assert result["lna_center_mv"] == pytest.approx(63.0, rel=1e-3)
+
+
+def test_field_hot_reads_third_harmonic_over_drift(folder, capsys):
+    write_field(folder, 0.1, -0.25, third=0.01)
+    assert post.main(["post", "field_hot"]) == 0
+    result = figures(capsys)
+    assert result["field_thd_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert result["lna_drift_mv_s"] == pytest.approx(100.0, rel=1e-4)
+    assert result["lna_center_mv"] == pytest.approx(42.0, rel=1e-3)
+
+
+def test_field_hot_short_or_missing_record_fails(folder):
+    assert post.main(["post", "field_hot"]) == 1
+    time = np.array([0.0, 1e-4, 2e-4])
+    write_columns(folder / "levels.txt", time, [time, time, time, time])
+    assert post.main(["post", "field_hot"]) == 1
+
+
 def test_lna_swing_missing_file_fails(folder):
     assert post.main(["post", "lna_swing"]) == 1
 

@@ -174,6 +174,7 @@ Further make targets:
 | `make sizing` | Closed-form LNA sizing from the tables, printing sizes and predicted noise |
 | `make oppoint` | Vds − Vdsat of every transistor at ss_cold, ss_hot, ff_hot and ff at 1.62 V, 70 °C |
 | `make records` | The recorded runs of the design review cases, in build/records |
+| `make ctrl-mc` | The power-up sequence of the controller cells at transistor level over 30 mismatch samples at tt, in build/ctrl_mc |
 | `make crossings` | Every bench at the 13 crossing corners of reports/crossings.toml, tables in build/crossings (doc/crossings.rst) |
 | `make tone-limit` | Largest tone at 1% THD in each range at the five corners, table in build/tone_limit |
 | `make datasheet` | The datasheet's tables, the README's results table and the curves, from the sign-off runs in build/signoff |
