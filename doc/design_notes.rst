@@ -250,6 +250,35 @@ deck added as a bench, not kept). The ideal hold read 0.92% and 1.24%, and the c
 reads 0.89% at ff_hot (field_swing_hot), so a hold leaves almost no room there even when it
 removes the stored peak.
 
+1.16 Field distortion read with the drift of the LNA output
+-----------------------------------------------------------
+field_hot fitted a constant and harmonics 2 to 5 over its last 200 ms. After a release at a field
+peak the stored step decays through the pseudo-resistors inside that window, and a straight drift
+of 50 mV alone reads about 2% there, so the row measured the decay and not the waveform. The fit now
+carries a straight baseline (``measure.drift_fit``), and the LNA output's centre and drift rate in
+the window are figures of their own. The plain fit stays printed as field_thd_raw_pct.
+
+``signoff sim`` of field_hot on revision 135aa89 (extracted LNA leaves) gives the figures below.
+
+=========  ============================  =======================  =======================  ============
+Corner     Zero crossing, fit (plain)    Positive peak (plain)    Negative peak (plain)    LNA centre
+=========  ============================  =======================  =======================  ============
+tt         0.35% (0.35%)                 0.07% (0.37%)            0.33% (0.57%)            8.7 mV
+ss_cold    0.17% (0.15%)                 0.03% (0.07%)            0.28% (0.28%)            0.6 mV
+ss_hot     0.61% (0.76%)                 0.42% (2.37%)            0.81% (1.24%)            −11.7 mV
+ff_hot     1.00% (0.89%)                 0.96% (2.96%)            0.82% (2.02%)            −5.6 mV
+ff_cold    0.21% (0.25%)                 0.10% (0.17%)            0.45% (0.48%)            3.8 mV
+=========  ============================  =======================  =======================  ============
+
+field_swing_peak is met at every corner, and field_swing_hot and field_lna_center now run at every
+corner too. The live tone at ff_hot reads 0.999% with the baseline, against 0.89% with the plain
+fit, so the margin there is gone. Over 30 fixed-seed mismatch samples of field_hot at ff_hot
+(``signoff sim --samples 30``, release at a zero crossing) the THD ran from 0.90% to 1.35% (σ 0.10%)
+and 12 samples exceeded 1%, and the LNA centre lay 0.1 mV to 47 mV from vcm (σ 10.6 mV) with 3
+samples past 25 mV. The 70 °C crossings are in doc/crossings.rst, Section 4.6. The cause is the
+pseudo-resistors' rectification when hot, which no change of the element has removed (1.13 and
+1.14), and these misses are listed in signoff/pending.
+
 2. Band-setting stage
 =====================
 

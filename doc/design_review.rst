@@ -9,7 +9,7 @@ The plan of the channel was reviewed before design work by reviewers who had no 
 worked failing cases through the plan by hand (headroom, range, stability and start-up at the worst
 corner, the reset and range-change sequences, and the CPU time of the longest run) and reported
 eleven findings, R1 to R11. A second reading of the plan and the specification later gave three more
-cases, R12 to R14, and reviews of the first cut and of the revised plan gave R15 to R25. This record carries every finding with its failing case, its severity,
+cases, R12 to R14, and reviews of the first cut and of the revised plan gave R15 to R25, and later reviews R26 to R36, of which the table carries those acted on so far. This record carries every finding with its failing case, its severity,
 the fix now in the design or the reason for none, and the test or run that covers it, with that
 run's result.
 
@@ -159,7 +159,8 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        complementary hold of kit nfet and pfet pairs with floating gate drives from the deck, whose
        balance is set at ff_hot and fails at the skewed processes. Either needs gate drives that
        are not built and valid held low for about 170 ms (doc/design_notes.rst, 1.13 to 1.15).
-       The row stays in signoff/pending with those three attempts. Listed as lna_reset_field in signoff/pending.
+       With the distortion fitted over a straight baseline (R26) the row is met at every corner,
+       and its misses at the 70 °C crossings are listed in signoff/pending (crossings).
      - Records c3_*: release at the positive peak centres the output 242 mV high (THD 0.53%, ss_cold);
        release at the negative peak clips (THD 4.0% at ss_cold, 3.6% at ff_hot). With the
        low-threshold pair of R22, field_hot released at the negative peak (t_reset 75 ms) gives 0.09%
@@ -169,7 +170,8 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        field_swing_peak (field_hot released at either peak, ss_cold and ff_hot) on this revision:
        0.10% and 0.26% at ss_cold, but 2.96% and 2.02% at ff_hot, where the LNA output itself reads
        2.84% and 1.88% while the stored offset decays through the LNA's pseudo-resistors within
-       the fit window. It stands in signoff/pending. Records c4_* (an ideal balanced hold across
+       the fit window. With the baseline fit of R26 it reads 0.96% and 0.82% at ff_hot and 0.42% and
+       0.81% at ss_hot (``signoff sim`` of field_hot, revision 135aa89). Records c4_* (an ideal balanced hold across
        Cf until 195 ms, schematic leaves of this revision): 0.12% and 0.04% at ss_cold, 0.78% and
        0.31% at ff_hot. Records c5_* (a balanced nfet_01v8 hold pair with a floating gate drive
        from the deck): 1.87% and 1.48% at ff_hot, with the output left 105 mV to 116 mV above vcm.
@@ -321,6 +323,20 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        (389 µm) of deep n-well under the isolated p-wells.
      - signoff run signoff/posta_lna.toml: LVS of posta_lna_fb and posta_lna_ota match, DRC clean in
        both decks.
+   * - R26
+     - field_hot's THD fitted a constant and harmonics 2 to 5 over 200 ms in which the LNA output
+       still drifts, so a linear drift of 50 mV alone read about 2%.
+     - Serious
+     - The fit carries a straight baseline, the LNA output's centre and drift rate are figures of
+       their own, and the plain fit stays printed as field_thd_raw_pct, judged by no row. A new row,
+       field_lna_center, holds the centre within 25 mV of vcm with the release at a zero crossing,
+       and field_swing_hot and field_swing_peak now run at every corner (doc/design_notes.rst, 1.16).
+     - tests/test_measure.py and tests/test_post.py: a tone over a ramp reads no distortion, 1% of
+       third harmonic over a ramp reads 1%, a record too short for the fit fails. ``signoff sim``
+       of field_hot, revision 135aa89: field_swing_hot 0.17% to 1.00% (ff_hot), field_swing_peak
+       0.03% to 0.96% (ff_hot), field_lna_center 0.6 mV to 11.7 mV. Over 30 mismatch samples at
+       ff_hot 12 miss 1% and 3 miss 25 mV, and the fs crossings at 70 °C miss both rows
+       (doc/crossings.rst, 4.6). Listed in signoff/pending.
 
 4. Records of section 3
 =======================
