@@ -133,7 +133,8 @@ def row_source(row, netlists):
     transistor netlists of the run."""
     bench = row["figure"].split(".", 1)[0]
     return {"model": "model", "ctrl_bench": "RTL and gates, Icarus",
-            "ctrl_flow": "OpenROAD flow"}.get(bench, netlists)
+            "ctrl_flow": "OpenROAD flow",
+            "ctrl_powerup": "routed cells, transistors"}.get(bench, netlists)
 
 
 def characteristics(values, rows, source):

@@ -112,3 +112,10 @@ def test_replace_between_needs_markers():
         "head\n<!-- a -->\n\nnew\n\n<!-- b -->\ntail\n"
     with pytest.raises(ValueError):
         datasheet.replace_between("no markers", "<!-- a -->", "<!-- b -->", "new")
+
+
+def test_row_source_by_bench():
+    assert datasheet.row_source({"figure": "model.agree_db"}, "extracted LNA") == "model"
+    assert datasheet.row_source({"figure": "ctrl_powerup.powerup_errors"}, "extracted LNA") == \
+        "routed cells, transistors"
+    assert datasheet.row_source({"figure": "tone_spike.gain_db"}, "extracted LNA") == "extracted LNA"
