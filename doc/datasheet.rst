@@ -218,26 +218,24 @@ band of 300 Hz to 5 kHz. At tt the model gives an SNR of 19.9, 39.8, 79.6 and 19
 The rows thd_spike (250 µV) and thd_spike_swing (500 µV) of Table 5.1 give the THD of a 1 kHz tone in
 the spike range, and field_swing_hot and field_swing_peak that of a 5 mVpp, 10 Hz field potential.
 The table gives the largest tone peak at the tissue with 1% THD in each range, from ``make
-tone-limit`` on revision bd4f671 (extracted LNA leaves, other blocks from schematic). It runs
+tone-limit`` on revision 135aa89 (extracted LNA leaves, other blocks from schematic). It runs
 tone_swing (1 kHz) and field_hot (10 Hz, LNA reset released at a zero crossing) at three peaks and
-two more between the last two that bracket 1%, and interpolates the THD on logarithmic scales.
-That revision predates the complementary buffer pairs and the bias units of W 2, L 8. Two runs of
-``make tone-limit`` on this revision stopped when a tone_swing run passed its time-out of 6 minutes
-on a machine shared with other simulations, so the table has not been remade.
+two more between the last two that bracket 1%, and interpolates the THD on logarithmic scales. The
+field THD is fitted over a straight baseline, as in the sign-off rows.
 
 =======  ==================  ==================
 Corner   Spike range, 1 kHz  Field range, 10 Hz
 =======  ==================  ==================
-tt       750 µV              above 6 mV
-ss_cold  581 µV              above 6 mV
-ss_hot   646 µV              4.87 mV
-ff_hot   854 µV              2.71 mV
-ff_cold  852 µV              above 6 mV
+tt       797 µV              above 6 mV
+ss_cold  717 µV              above 6 mV
+ss_hot   706 µV              5.06 mV
+ff_hot   833 µV              2.50 mV
+ff_cold  874 µV              above 6 mV
 =======  ==================  ==================
 
-At ff_hot the field range reaches 1% THD at 2.71 mV peak, close to the 2.5 mV peak of a 5 mVpp
-field potential (0.89%), because the LNA's pseudo-resistors rectify the swing at 70 °C. The largest
-tone tried in the field range was 6 mV peak.
+At ff_hot the field range reaches 1% THD at the 2.5 mV peak of a 5 mVpp field potential itself
+(1.00%), and 2.9 mV to 4 mV peaks read 1.11% to 1.18%, because the LNA's pseudo-resistors rectify
+the swing at 70 °C. The largest tone tried in the field range was 6 mV peak.
 
 8. Curves
 =========
