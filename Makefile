@@ -37,12 +37,17 @@ layout:
 # ------------------------------------------------------------------------------
 
 FLOW_RESULTS := build/flow/results/sky130hd/posta_ctrl/base
+CELL_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-# routed standard cells, converted for the channel benches
+# routed standard cells as transistors for the controller records, and as
+# an Icarus image that the channel benches co-simulate
 ctrl:
 	flow/run_flow.sh build/flow
 	$(PYTHON) -m posta.ctrl_netlist --verilog $(FLOW_RESULTS)/6_final.v \
 	    --spef $(FLOW_RESULTS)/6_final.spef --out build/ctrl/posta_ctrl.spice
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#1' -s posta_ctrl_cosim -o build/ctrl/posta_ctrl.vvp \
+	    $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v \
+	    $(FLOW_RESULTS)/6_final.v benches/parts/posta_ctrl_cosim.v
 
 # ------------------------------------------------------------------------------
 #  Main job and tests

@@ -579,6 +579,89 @@ that one signoff run may take and the 30 minutes of the whole CI run. channel an
 therefore keep driving posta_core, and the controller's cells are judged in the records ctrl_cells,
 ctrl_powerup and channel_ctrl outside CI.
 
+5.5 Controller co-simulated in the channel benches
+--------------------------------------------------
+channel and channel_modes now drive posta_channel. Its posta_ctrl is benches/parts/ctrl_cosim.sp, in
+which d_cosim runs the flow's routed gate netlist with the kit's functional cell models in Icarus
+(build/ctrl/posta_ctrl.vvp from make ctrl). An adc bridge with its threshold at vdd/2 takes clk,
+rst_n and mode, and six dac bridges drive the outputs from 0 to vdd with the Liberty edges of their
+flops at tt, each through 3.2 kΩ. The deck names the image as $ROOT/build/ctrl/posta_ctrl.vvp, which
+signoff links into every run folder. The transistor-level netlist build/ctrl/posta_ctrl.spice
+remains for the controller records. Three faults were met on the way.
+
+The flow writes the ports of posta_ctrl sorted by name (clk, mode, mode_sync, park, rst_bpf, rst_lna,
+rst_n, rst_pre, valid), and the Icarus shim joins the top module's inputs and outputs to the bridge
+nodes in declared order. Bridges written in the RTL's order would have swapped mode with rst_n and
+mixed up four outputs. The image's top is now posta_ctrl_cosim (benches/parts/posta_ctrl_cosim.v),
+whose two ascending vectors fix the order. A 23 ms run of the co-simulated controller alone, with
+the stimulus of ctrl_cells, gave every phase length of the controller's table exactly.
+
+d_cosim starts its outputs at 0, and the netlist's reset values reach them at the first time step
+after 2 ns, with one warning "output scheduled with impossible delay". channel_modes, which starts
+from an operating point with the supply up, therefore solves it with every reset off and mode_sync
+low. The preset then starts 10 ns into the run and auto-zeroes the LNA from there.
+
+reports/records.toml listed posta_ctrl as a cell, and signoff replaces a deck's own copy of a listed
+cell, so the records r4 of channel_modes would have run the routed cells at transistor level, for
+about 5 hours each. The benches that need those cells (ctrl_cells, ctrl_powerup, channel_ctrl and
+modes_spike) and the row ctrl_powerup_mc moved to reports/records_ctrl.toml, and records.toml now
+co-simulates as the sign-off configuration does.
+
+The dac bridges draw nothing from vdd, so p_uw leaves the controller out, as the sources before did.
+By Liberty at tt it takes about 0.02 µW (the clock pins of the 20 flops 16 nW, the clock nets 5 nW
+and leakage 0.5 nW).
+
+5.6 Analog time step cut by the XSPICE bridges
+----------------------------------------------
+The first run of channel with the co-simulated controller took 356 s at tt, against 146 s for the
+bench on posta_core. ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE
+device ("Reducing trtol to 1 for xspice 'A' devices"), so the analog core took 2.4 times as many
+steps. Both channel decks now set the control variable xtrtol to 7, the default of every other
+bench. The two co-simulated runs agree within 4 nW and 0.01 µV, and valid rises on the same cycle.
+The table lists the runs at tt with the extracted LNA leaves, one at a time on one core each.
+
+====================================  ===========  ========  ========  ==========  ===========  ========
+channel at tt                         Time points  Run time  Gain      Start-up    lna_release  Power
+====================================  ===========  ========  ========  ==========  ===========  ========
+posta_core, sources (before)          29153        146 s     60.14 dB  5.33 ms     0.378 mV     15.45 µW
+posta_channel, co-simulated, trtol 1  70220        356 s     60.14 dB  6.63 ms     0.381 mV     15.45 µW
+posta_channel, co-simulated, trtol 7  29245        144 s     60.14 dB  6.63 ms     0.381 mV     15.45 µW
+====================================  ===========  ========  ========  ==========  ===========  ========
+
+Start-up now runs from the supply ramp to valid, or to the settled output if that comes later. In
+these runs the held samples settle within 2% at 5.3 ms and valid rises at 6.60 ms, 64 cycles after
+the controller releases rst_lna. In the last 5 ms they stay within 0.27 mV of the fitted tone, so
+the wander of ±12 mV in the record channel_ctrl (Section 5.4) came with the controller's
+transistors.
+
+At ss_cold the co-simulated bench gave 59.99 dB, start-up 6.63 ms, lna_release 0.938 mV and
+13.65 µW in 171 s. Over three fixed-seed mismatch samples at tt (signoff sim --samples 3) valid rose
+at 6.60 ms in each, with 60.13 dB to 60.17 dB, lna_release 0.086 mV to 0.281 mV and 15.45 µW to
+15.93 µW, at 145 s to 162 s a sample.
+
+5.7 channel_modes past its time-out
+-----------------------------------
+channel_modes simulated 66.3 ms and passed the 30 minutes of one signoff run on this machine
+(Section 4.7). With the controller in the loop the mode pin falls 2.5 cycles ahead of the 6.25 ms
+peak, the band-stage reset starts on the clock edge of the peak, and valid rises 210.5 cycles after
+the pin (10.53 ms). The field gain is now taken over whole tone periods from valid, and the deck
+stops one period after it, at t_change + 35.75 ms (42 ms). A run to 67 ms at tt gave these gains
+from the same samples, so one period reads the gain within 0.005 dB.
+
+====================================  ==========
+Window after valid, 40 Hz             Field gain
+====================================  ==========
+First period                          39.718 dB
+Second period                         39.721 dB
+Both periods                          39.720 dB
+One period from half a period on      39.716 dB
+Before: change + 10 ms to 66.3 ms     39.73 dB
+====================================  ==========
+
+The last line is the sign-off run of revision a2ed1e2 on posta_core. On one core at tt the deck of
+42 ms ran in 352 s and the deck of 67 ms in 625 s, against 549 s for the former deck of 66.3 ms on
+posta_core (39.734 dB).
+
 6. Noise model and its benches
 ==============================
 

@@ -95,10 +95,12 @@ The table gives each finding in the project's words. Severity is the reviewers' 
    * - R7
      - The CI run exceeds its time with the controller in every transient.
      - Minor
-     - The benches drive posta_core, so no transient carries the controller yet. The spike highpass
-       takes one multitone run, and channel_modes is held at 66 ms of simulated time.
-     - Whole sign-off run of about 5 min on 8 cores (5.6 min and 4.8 min in two runs). Longest run
-       channel_modes, 250 s.
+     - channel and channel_modes drive posta_channel with the routed controller co-simulated in
+       Icarus (doc/design_notes.rst, 5.5 to 5.7). The spike highpass takes one multitone run, and
+       channel_modes stops one tone period after valid, at 42 ms of simulated time.
+     - Whole sign-off run of about 5 min on 8 cores (5.6 min and 4.8 min in two runs) when the
+       benches drove posta_core. With the co-simulated controller, signoff sim at tt on one core:
+       channel 144 s (146 s on posta_core), channel_modes 352 s.
    * - R8
      - The gain error reaches 0.9 dB to 1.5 dB with a band OTA of 40 dB to 46 dB.
      - Minor

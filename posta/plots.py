@@ -71,7 +71,7 @@ def noise_density(spec, out):
 
 
 def modes(spec, out):
-    time, values = measure.read_wrdata(spec / "channel_modes" / "tt" / "tran.txt", 4)
+    time, values = measure.read_wrdata(spec / "channel_modes" / "tt" / "tran.txt", 5)
     clock, held = values[0], values[1]
     edges, samples = measure.held_samples(time, clock, held, 0.9, post.HOLD_DELAY)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=90)

@@ -78,6 +78,19 @@ def first_fall(time, values, threshold):
     return edges[0]
 
 
+def valid_rise(time, valid, after=0.0):
+    """Time at which valid rises after the given time, where it must then
+    stay high to the end of the record."""
+    rises = measure.rising_edges(time, valid, vdd() / 2)
+    rises = rises[rises >= after]
+    if rises.size == 0:
+        raise measure.MeasureError("valid never rises")
+    falls = measure.falling_edges(time, valid, vdd() / 2)
+    if np.any(falls > rises[0]):
+        raise measure.MeasureError("valid falls again after it rose")
+    return rises[0]
+
+
 # ------------------------------------------------------------------------------
 #  Frequency-domain benches
 # ------------------------------------------------------------------------------
@@ -129,14 +142,21 @@ def sweep_spike(folder):
 
 
 def channel(folder):
-    edges, samples, (source, _, _), (time, (_, reset, difference)) = sampled(folder, "tran.txt", 5)
+    edges, samples, (source, *_), (time, (_, reset, difference, valid)) = sampled(folder, "tran.txt", 6)
+    ready = valid_rise(time, valid)
     settled = edges >= edges[-1] - 5e-3
+    if ready > edges[settled][0]:
+        raise measure.MeasureError("valid rises inside the last 5 ms")
+    emit("valid_ms", 1e3 * ready)
     emit("gain_db", tone_gain(edges[settled], samples[settled], source[settled], TONE_HZ))
 
-    # start-up: held samples within 2% of the final swing of the final fit
+    # start-up: valid high and the held samples within 2% of the final swing
+    # of the final fit from then on
     offset, amplitudes = measure.harmonic_fit(edges[settled], samples[settled], TONE_HZ, 1)
     fit = offset + np.imag(amplitudes[0] * np.exp(2j * np.pi * TONE_HZ * edges))
-    emit("startup_ms", 1e3 * measure.settling_time(edges, samples - fit, 0.02 * abs(amplitudes[0])))
+    after = edges >= ready
+    error = (samples - fit)[after]
+    emit("startup_ms", 1e3 * measure.settling_time(edges[after], error, 0.02 * abs(amplitudes[0])))
 
     # LNA input difference 0.1 ms after its reset is released
     release = first_fall(time, reset, vdd() / 2)
@@ -144,15 +164,26 @@ def channel(folder):
 
     time, (current,) = measure.read_wrdata(folder / "supply.txt", 1)
     window = time >= time[-1] - 5e-3
+    if ready > time[window][0]:
+        raise measure.MeasureError("valid rises inside the last 5 ms")
     average = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
     emit("p_uw", 1e6 * vdd() * abs(average))
 
 
 def channel_modes(folder):
-    time, values = measure.read_wrdata(folder / "tran.txt", 4)
+    """Field-range gain over whole tone periods from the rise of valid that
+    follows the change of the mode pin."""
+    time, values = measure.read_wrdata(folder / "tran.txt", 5)
     change = first_fall(time, values[3], vdd() / 2)
-    edges, samples, (source, _), _ = sampled(folder, "tran.txt", 4, change + 10e-3)
+    ready = valid_rise(time, values[4], change)
+    periods = np.floor((time[-1] - HOLD_DELAY - ready) * FIELD_HZ)
+    if periods < 1:
+        raise measure.MeasureError("less than one tone period after valid")
+    edges, samples, (source, *_), _ = sampled(folder, "tran.txt", 5, ready)
+    window = edges < ready + periods / FIELD_HZ
+    edges, samples, source = edges[window], samples[window], source[window]
     emit("change_ms", 1e3 * change)
+    emit("valid_ms", 1e3 * (ready - change))
     emit("field_gain_db", tone_gain(edges, samples, source, FIELD_HZ))
     emit("field_thd_pct", measure.thd_percent(edges, samples, FIELD_HZ, 5))
 

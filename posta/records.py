@@ -10,6 +10,7 @@ from posta import runs
 
 RECORDS = "reports/records.toml"
 GMIN16 = "reports/records_gmin16.toml"
+CTRL = "reports/records_ctrl.toml"
 
 # tag, configuration, bench, corner, parameters, what it shows
 RUNS = [
@@ -27,9 +28,9 @@ RUNS = [
     ("r4_peak_ss_cold",   RECORDS, "channel_modes", "ss_cold", [], "R4, change at a peak"),
     ("r4_zero_tt",        RECORDS, "channel_modes", "tt",      ["t_change=12.5m"], "R4, change at a zero crossing"),
     ("r4_zero_ss_cold",   RECORDS, "channel_modes", "ss_cold", ["t_change=12.5m"], "R4, change at a zero crossing"),
-    ("ctrl_cells_tt",     RECORDS, "ctrl_cells",    "tt",      [], "controller standard cells, sequence"),
-    ("r21_peak_tt",       RECORDS, "modes_spike",   "tt",      [], "R21, field-to-spike change at a peak"),
-    ("r21_peak_ss_cold",  RECORDS, "modes_spike",   "ss_cold", [], "R21, field-to-spike change at a peak"),
+    ("ctrl_cells_tt",     CTRL,    "ctrl_cells",    "tt",      [], "controller standard cells, sequence"),
+    ("r21_peak_tt",       CTRL,    "modes_spike",   "tt",      [], "R21, field-to-spike change at a peak"),
+    ("r21_peak_ss_cold",  CTRL,    "modes_spike",   "ss_cold", [], "R21, field-to-spike change at a peak"),
     ("r5_ss_cold",        RECORDS, "buf_range",     "ss_cold", [], "R5, buffer input range"),
     ("r9_tt",             RECORDS, "tone_spike",    "tt",      ["tone_peak=500u"], "R9, 500 uV tone"),
     ("r9_ss_cold",        RECORDS, "tone_spike",    "ss_cold", ["tone_peak=500u"], "R9, 500 uV tone"),

@@ -47,16 +47,108 @@ def test_tone_spike_gain_and_thd(folder, capsys):
     assert result["thd_pct"] == pytest.approx(1.0, rel=0.02)
 
 
-def test_channel_modes_finds_the_change(folder, capsys):
-    time = np.arange(0, 66.3e-3, 2e-6)
+def channel_modes_data(time, ready=16.65e-3):
+    """Spike valid before the change at 6.125 ms, field valid at ready, 40 dB
+    for one tone period from then on and other gains around it."""
     source = 2.5e-3 * np.sin(2 * np.pi * 40 * time)
-    mode = np.where(time < 6.25e-3, VDD, 0.0)
-    held = np.where(time < 6.25e-3, 0.3, 0.9 - 100 * source)
-    write_columns(folder / "tran.txt", time, [clock(time), held, source, mode])
+    mode = np.where(time < 6.125e-3, VDD, 0.0)
+    valid = np.where(((time >= 5e-3) & (time < 6.25e-3)) | (time >= ready), VDD, 0.0)
+    gain = np.where(time < ready, 10.0, np.where(time < ready + 25e-3, 100.0, 50.0))
+    held = 0.9 - gain * source
+    return [clock(time), held, source, mode, valid]
+
+
+def test_channel_modes_field_gain_over_one_period_after_valid(folder, capsys):
+    time = np.arange(0, 60e-3, 2e-6)
+    write_columns(folder / "tran.txt", time, channel_modes_data(time))
     assert post.main(["post", "channel_modes"]) == 0
     result = figures(capsys)
-    assert result["change_ms"] == pytest.approx(6.25, abs=0.01)
+    assert result["change_ms"] == pytest.approx(6.125, abs=0.01)
+    assert result["valid_ms"] == pytest.approx(16.65 - 6.125, abs=0.01)
     assert result["field_gain_db"] == pytest.approx(40.0, abs=0.01)
+    assert result["field_thd_pct"] < 0.01
+
+
+def test_channel_modes_reads_a_later_valid(folder, capsys):
+    time = np.arange(0, 60e-3, 2e-6)
+    write_columns(folder / "tran.txt", time, channel_modes_data(time, ready=20e-3))
+    assert post.main(["post", "channel_modes"]) == 0
+    result = figures(capsys)
+    assert result["valid_ms"] == pytest.approx(20 - 6.125, abs=0.01)
+    assert result["field_gain_db"] == pytest.approx(40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("column, value", [(3, VDD), (4, 0.0)])
+def test_channel_modes_without_a_change_or_valid_fails(folder, capsys, column, value):
+    time = np.arange(0, 60e-3, 2e-6)
+    vectors = channel_modes_data(time)
+    vectors[column] = np.where(time >= 5.5e-3, value, vectors[column])
+    write_columns(folder / "tran.txt", time, vectors)
+    assert post.main(["post", "channel_modes"]) == 1
+
+
+def test_channel_modes_short_of_a_period_fails(folder, capsys):
+    time = np.arange(0, 41e-3, 2e-6)
+    write_columns(folder / "tran.txt", time, channel_modes_data(time))
+    assert post.main(["post", "channel_modes"]) == 1
+
+
+def channel_data(time, ready=6.6e-3, settled=5.33e-3):
+    """Power-up with a 60 dB tone that holds an offset until settled, the
+    LNA reset released at 3.4 ms and the supply current stepping at 10 ms."""
+    source = 250e-6 * np.sin(2 * np.pi * 1e3 * time)
+    held = 0.9 - 1000 * source + np.where(time < settled, 0.05, 0.0)
+    reset = np.where((time > 10e-9) & (time < 3.4e-3), VDD, 0.0)
+    difference = np.where(time < 3.4e-3, 0.0, -0.5e-3 - 2.0 * (time - 3.4e-3))
+    valid = np.where(time >= ready, VDD, 0.0)
+    current = np.where(time < 10e-3, -20e-6, -8.6e-6)
+    return [clock(time), held, source, reset, difference, valid], current
+
+
+def run_channel(folder, capsys, **kwargs):
+    time = np.arange(0, 15e-3, 1e-6)
+    vectors, current = channel_data(time, **kwargs)
+    write_columns(folder / "tran.txt", time, vectors)
+    write_columns(folder / "supply.txt", time, [current])
+    code = post.main(["post", "channel"])
+    return code, figures(capsys) if code == 0 else None
+
+
+def test_channel_figures(folder, capsys):
+    code, result = run_channel(folder, capsys)
+    assert code == 0
+    assert result["valid_ms"] == pytest.approx(6.6, abs=1e-3)
+    assert result["gain_db"] == pytest.approx(60.0, abs=0.01)
+    assert result["lna_release_mv"] == pytest.approx(0.7, abs=2e-3)
+    assert result["p_uw"] == pytest.approx(1.8 * 8.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("ready, settled, startup", [(6.6e-3, 5.33e-3, 6.625e-3), (6.6e-3, 8.0e-3, 8.025e-3)])
+def test_channel_startup_waits_for_valid_and_the_output(folder, capsys, ready, settled, startup):
+    code, result = run_channel(folder, capsys, ready=ready, settled=settled)
+    assert code == 0
+    assert result["startup_ms"] == pytest.approx(1e3 * startup, abs=1e-3)
+
+
+def test_channel_valid_late_or_never_fails(folder, capsys):
+    assert run_channel(folder, capsys, ready=12e-3)[0] == 1
+    assert run_channel(folder, capsys, ready=20e-3)[0] == 1
+
+
+def test_channel_valid_falling_again_fails(folder, capsys):
+    time = np.arange(0, 15e-3, 1e-6)
+    vectors, current = channel_data(time)
+    vectors[5] = np.where((time >= 6.6e-3) & ((time < 8e-3) | (time >= 9e-3)), VDD, 0.0)
+    write_columns(folder / "tran.txt", time, vectors)
+    write_columns(folder / "supply.txt", time, [current])
+    assert post.main(["post", "channel"]) == 1
+
+
+def test_channel_without_supply_fails(folder, capsys):
+    time = np.arange(0, 15e-3, 1e-6)
+    vectors, _ = channel_data(time)
+    write_columns(folder / "tran.txt", time, vectors)
+    assert post.main(["post", "channel"]) == 1
 
 
 def test_sweep_spike_corner(folder, capsys):

@@ -5,6 +5,7 @@
 .include benches/parts/bench_parts.sp
 .include benches/parts/posta.sp
 .include cells/posta_channel.spice
+.include benches/parts/ctrl_cosim.sp
 
 * sampler supply, apart from the channel's vdd that each deck drives
 Vdds vdds 0 {vdd}

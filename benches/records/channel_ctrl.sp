@@ -17,10 +17,9 @@ set num_threads=1
 save v(clk) v(held) v(tissue) v(xdut.rst_lna) v(xdut.xcore.xlna.inn) v(xdut.xcore.xlna.inp) v(valid) i(vdd)
 tran 1u 15m 0 2u uic
 let lna_diff = v(xdut.xcore.xlna.inn) - v(xdut.xcore.xlna.inp)
-wrdata tran.txt v(clk) v(held) v(tissue) v(xdut.rst_lna) lna_diff
+wrdata tran.txt v(clk) v(held) v(tissue) v(xdut.rst_lna) lna_diff v(valid)
 let idd = i(vdd)
 wrdata supply.txt idd
-wrdata valid.txt v(valid)
 rusage
 .endc
 .end

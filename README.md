@@ -124,10 +124,15 @@ the held samples. In the field range the response flattens near 28 dB above 1 kH
 stage's capacitive feedthrough into its load takes over from its gm-C pole. No row covers that
 region.
 
+channel and channel_modes drive posta_channel with its controller co-simulated. ngspice's d_cosim
+runs the flow's routed gate netlist with the kit's cell models in Icarus, behind XSPICE bridges with
+the kit drivers' edges (benches/parts/ctrl_cosim.sp, doc/design_notes.rst, Section 5.5). The rows
+function, function_modes, startup, power and lna_release in the table above come from the a2ed1e2
+runs, in which those benches drove posta_core from sources in the controller's sequence.
+
 What is not met stands in `signoff/pending`, which CI prints, so the run ends in SIGNOFF OPEN. The
-open items are the controller at transistor level in the channel benches, the field potential
-stored at a release at ff_hot (field_swing_peak), and the misses at the crossing corners
-(doc/crossings.rst), each with its figures.
+open items are the field potential stored at a release at ff_hot (field_swing_peak) and the misses
+at the crossing corners (doc/crossings.rst), each with its figures.
 
 The controller (`rtl/posta_ctrl.sv`) synchronises rst_n and mode to clk and drives the resets of
 the core. The table below gives its phases in clock cycles.
@@ -169,7 +174,7 @@ Further make targets:
 
 | Target | What it does |
 |---|---|
-| `make ctrl` | The controller through the OpenROAD flow (build/flow) and its routed netlist as kit standard cells for ngspice (build/ctrl) |
+| `make ctrl` | The controller through the OpenROAD flow (build/flow), and its routed netlist as kit standard cells for ngspice and as an Icarus image for the channel benches (build/ctrl) |
 | `make tables` | Device tables of pfet_01v8, pfet_01v8_lvt, nfet_01v8 and nfet_01v8_lvt at the five corners, in build/tables |
 | `make sizing` | Closed-form LNA sizing from the tables, printing sizes and predicted noise |
 | `make oppoint` | Vds − Vdsat of every transistor at ss_cold, ss_hot, ff_hot and ff at 1.62 V, 70 °C |
@@ -180,11 +185,12 @@ Further make targets:
 
 ## 4. Tools
 
-The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), Magic, Netgen and KLayout
-for the drawn core, Yosys, Icarus Verilog, Verilator and OpenROAD with its flow under `FLOW_HOME`
-for the controller, Python 3 with numpy, scipy, matplotlib, pytest and gdstk, GNU make, and
-`signoff`, the sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
-`SIGNOFF OPEN` means that every failure is on the pending list.
+The project needs ngspice 45 with its Icarus shim for d_cosim (ivlng), the SKY130 kit under
+`PDK_ROOT` (sky130A), Magic, Netgen and KLayout for the drawn core, Yosys, Icarus Verilog, Verilator
+and OpenROAD with its flow under `FLOW_HOME` for the controller, Python 3 with numpy, scipy,
+matplotlib, pytest and gdstk, GNU make, and `signoff`, the sign-off command. Only `SIGNOFF PASS`,
+the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every failure is on the
+pending list.
 
 ## 5. Files
 
@@ -194,7 +200,7 @@ for the controller, Python 3 with numpy, scipy, matplotlib, pytest and gdstk, GN
 | rtl/ | The controller, posta_ctrl |
 | flow/ | The script and settings that run the stock OpenROAD flow on the controller |
 | layout/ | The gdstk script that draws the LNA leaves, and the script that renders its picture |
-| benches/ | ngspice testbenches, with shared sources, electrode and sampler in benches/parts |
+| benches/ | ngspice testbenches, with shared sources, electrode, sampler and the co-simulated controller in benches/parts |
 | posta/ | Device tables, LNA sizing, bench measurements, the noise model, operating-point report, recorded runs, datasheet tables and curves |
 | signoff/ | The sign-off configurations of the channel and of the drawn core, the copies of the locked limits and the pending list |
 | reports/ | Configurations of the recorded runs and of the crossings, which CI does not make |
