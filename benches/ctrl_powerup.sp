@@ -1,6 +1,9 @@
 * ctrl_powerup.sp    Controller standard cells alone, power-up sequence
 .include benches/parts/bench_parts.sp
 
+* routed cells as transistors from make ctrl
+.include $ROOT/build/ctrl/posta_ctrl.spice
+
 * The first 3.6 ms of ctrl_cells: supply ramp, rst_n released 20 us after
 * it, preset and weak reset, and 0.2 ms of the run phase in which a restart
 * would set rst_pre or rst_lna again.

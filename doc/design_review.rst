@@ -95,10 +95,12 @@ The table gives each finding in the project's words. Severity is the reviewers' 
    * - R7
      - The CI run exceeds its time with the controller in every transient.
      - Minor
-     - The benches drive posta_core, so no transient carries the controller yet. The spike highpass
-       takes one multitone run, and channel_modes is held at 66 ms of simulated time.
-     - Whole sign-off run of about 5 min on 8 cores (5.6 min and 4.8 min in two runs). Longest run
-       channel_modes, 250 s.
+     - channel and channel_modes drive posta_channel with the routed controller co-simulated in
+       Icarus (doc/design_notes.rst, 5.5 to 5.7). The spike highpass takes one multitone run, and
+       channel_modes stops one tone period after valid, at 42 ms of simulated time.
+     - Whole sign-off run of about 5 min on 8 cores (5.6 min and 4.8 min in two runs) when the
+       benches drove posta_core. With the co-simulated controller, signoff sim at tt on one core:
+       channel 144 s (146 s on posta_core), channel_modes 352 s.
    * - R8
      - The gain error reaches 0.9 dB to 1.5 dB with a band OTA of 40 dB to 46 dB.
      - Minor
@@ -337,6 +339,31 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        0.03% to 0.96% (ff_hot), field_lna_center 0.6 mV to 11.7 mV. Over 30 mismatch samples at
        ff_hot 12 miss 1% and 3 miss 25 mV, and the fs crossings at 70 °C miss both rows
        (doc/crossings.rst, 4.6). Listed in signoff/pending.
+   * - R29
+     - The routed controller at transistor level in the channel benches made channel about 30
+       times slower (4320 s against 148 s at tt) and restarted its sequence in 11 of 30 mismatch
+       samples at reltol 1e-4.
+     - Serious
+     - channel and channel_modes drive posta_channel with the flow's routed gate netlist
+       co-simulated by d_cosim in Icarus, behind bridges with the kit drivers' edges and a 3.2 kΩ
+       drive (doc/design_notes.rst, 5.5 to 5.7). The benches take their figures once valid is
+       high. The routed cells at transistor level keep the bench ctrl_powerup at reltol 1e-5.
+     - ``signoff sim`` on one core, merged revision: channel at tt 60.14 dB, start-up 6.63 ms,
+       lna_release 0.381 mV, 15.45 µW in 144 s; at ss_cold 59.99 dB in 171 s; three mismatch
+       samples at tt 60.13 dB to 60.17 dB. channel_modes at tt 39.72 dB in 352 s. Row
+       ctrl_powerup at tt and ss_cold in the sign-off run: the power-up sequence with no edge off
+       its cycle (4.3 min and 4.6 min a run). Over 30 mismatch samples at tt every sample was exact
+       (``signoff sim`` on revision 75bb99a, which ``make ctrl-mc`` repeats; doc/design_notes.rst,
+       5.4).
+   * - R36
+     - The clean-clone sign-off run took up to 43 minutes on a slower machine, the transistor-level
+       power-up bench takes minutes a sample, and a multiplexed version with every row on each
+       channel would cost eight times posta_core.
+     - Serious
+     - The power-up cells run once at tt and once at ss_cold in CI, and over 30 samples as
+       ``make ctrl-mc`` outside it. channel_modes stops one tone period after valid (42 ms of
+       simulated time instead of 66.3 ms).
+     - The run times of the clean-clone CI run given in the README.
 
 4. Records of section 3
 =======================
