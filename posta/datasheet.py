@@ -132,6 +132,8 @@ def row_source(row, netlists):
     """Where a row's figure comes from: the model, the logic tools or the
     transistor netlists of the run."""
     bench = row["figure"].split(".", 1)[0]
+    if bench in ("channel", "channel_modes"):
+        return f"{netlists}, controller gates in Icarus"
     return {"model": "model", "ctrl_bench": "RTL and gates, Icarus",
             "ctrl_flow": "OpenROAD flow",
             "ctrl_powerup": "routed cells, transistors"}.get(bench, netlists)

@@ -119,3 +119,5 @@ def test_row_source_by_bench():
     assert datasheet.row_source({"figure": "ctrl_powerup.powerup_errors"}, "extracted LNA") == \
         "routed cells, transistors"
     assert datasheet.row_source({"figure": "tone_spike.gain_db"}, "extracted LNA") == "extracted LNA"
+    assert datasheet.row_source({"figure": "channel_modes.field_gain_db"}, "extracted LNA") == \
+        "extracted LNA, controller gates in Icarus"
