@@ -691,6 +691,17 @@ The last line is the sign-off run of revision a2ed1e2 on posta_core. On one core
 42 ms ran in 352 s and the deck of 67 ms in 625 s, against 549 s for the former deck of 66.3 ms on
 posta_core (39.734 dB).
 
+5.8 Channel over mismatch with the co-simulated controller
+----------------------------------------------------------
+channel was run over 30 fixed-seed mismatch samples at tt on revision fdef449 (``signoff sim
+--samples 30``, extracted LNA leaves, the controller co-simulated). valid rose at 6.60 ms in every
+sample, start-up read 6.625 ms in every sample, the gain lay between 60.12 dB and 60.17 dB and the
+power between 14.6 µW and 15.9 µW. lna_release ran from 0.004 mV to 1.96 mV (median 0.34 mV), and
+4 of the 30 samples exceeded its 1 mV. lna_release is the LNA's input difference 0.1 ms after the
+weak reset opens, and in these samples it is the pair's static offset, not a step left by the
+release. The same offset misses at
+three high-resistance crossings (doc/crossings.rst, Section 4.0). It is listed in signoff/pending.
+
 6. Noise model and its benches
 ==============================
 
