@@ -699,7 +699,8 @@ sample, start-up read 6.625 ms in every sample, the gain lay between 60.12 dB an
 power between 14.6 µW and 15.9 µW. lna_release ran from 0.004 mV to 1.96 mV (median 0.34 mV), and
 4 of the 30 samples exceeded its 1 mV. lna_release is the LNA's input difference 0.1 ms after the
 weak reset opens, and in these samples it is the pair's static offset, not a step left by the
-release. The same offset misses at
+release. In the worst sample the difference was −1.94 mV 0.5 ms before the release, −1.96 mV 0.1 ms
+after it and −1.94 mV at the end of the record. The same offset misses at
 three high-resistance crossings (doc/crossings.rst, Section 4.0). It is listed in signoff/pending.
 
 6. Noise model and its benches
