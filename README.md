@@ -47,63 +47,67 @@ extraction of both leaves and the LNA's spike-band noise on the extracted core.
 ## 2. Results
 
 The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot,
-ff_hot, ff_cold), from the sign-off runs that `.ci/run` made on a clean clone (revision a2ed1e2).
+ff_hot, ff_cold), from the sign-off runs that `.ci/run` made on a clean clone (revision 30c62cd).
 `python3 -m posta.datasheet` writes it, and the tables of `doc/datasheet.rst`, from those runs'
 `spec/values.csv`. The source column says where each figure comes from: in the channel's benches
 the LNA leaves (posta_lna_ota, posta_lna_fb) are simulated from their extracted layout, and the
 bias, clock generator, band stage and buffer from their schematics with junction areas and
-estimated wire loads. The model rows come from the noise model, and the logic rows from Icarus and
-the OpenROAD flow. The mismatch rows use fixed-seed samples at the corners that the limits name.
+estimated wire loads. The whole-channel rows run the controller's routed gates in Icarus, and the
+power-up row its routed cells as transistors. The model rows come from the noise model, and the
+logic rows from Icarus and the OpenROAD flow. The mismatch rows use fixed-seed samples at the
+corners that the limits name.
 
 <!-- results table start -->
 
 | Row | Limit | Worst | Corner | Result | Source |
 |---|---|---|---|---|---|
-| Input noise, 300 Hz to 5 kHz, spike range | ≤ 7 uVrms | 3.651 uVrms | ss_hot | met | extracted LNA |
-| Input noise, 300 Hz to 5 kHz, spike range, stretch | ≤ 4 uVrms (stretch) | 3.651 uVrms | ss_hot | stretch met | extracted LNA |
-| Input noise, 1 Hz to 100 Hz, field range | ≤ 9 uVrms | 2.646 uVrms | ss_cold | met | extracted LNA |
+| Input noise, 300 Hz to 5 kHz, spike range | ≤ 7 uVrms | 3.051 uVrms | ff_hot | met | extracted LNA |
+| Input noise, 300 Hz to 5 kHz, spike range, stretch | ≤ 4 uVrms (stretch) | 3.051 uVrms | ff_hot | stretch met | extracted LNA |
+| Input noise, 1 Hz to 100 Hz, field range | ≤ 9 uVrms | 1.924 uVrms | ss_hot | met | extracted LNA |
 | Gain at 1 kHz, spike range | 58 to 62 dB | 59.9 to 60.3 dB | ss_hot, ff_cold | met | extracted LNA |
-| Gain at 10 Hz, field range | 38 to 42 dB | 39.88 to 40.11 dB | ss_hot, ff_hot | met | extracted LNA |
+| Gain at 10 Hz, field range | 38 to 42 dB | 39.88 to 40.11 dB | ss_cold, ff_hot | met | extracted LNA |
 | Upper corner, spike range | ≥ 5000 Hz | 6990 Hz | ss_hot | met | extracted LNA |
 | Lower corner, spike range | 150 to 400 Hz | 288.3 to 292.8 Hz | ff_hot, ss_cold | met | extracted LNA |
 | Lower corner, field range | ≤ 2 Hz | 0.7112 Hz | ff_hot | met | extracted LNA |
-| Upper corner, field range | 100 to 300 Hz | 125.8 to 176.9 Hz | ss_cold, ff_hot | met | extracted LNA |
-| THD at 250 uV peak and 1 kHz, spike range | ≤ 1 % | 0.08139 % | ss_cold | met | extracted LNA |
-| Supply power with the bias reference, typical corner | ≤ 24 uW | 15.46 uW | tt | met | extracted LNA |
-| Sampled gain at 1 kHz after power-up, spike range | 58 to 62 dB | 59.89 to 60.3 dB | ss_hot, ff_cold | met | extracted LNA |
-| Sampled field-range gain after a change from the spike range | 38 to 42 dB | 39.73 dB | tt | met | extracted LNA |
-| Start-up from the supply ramp to a settled output | ≤ 20 ms | 5.375 ms | ff_cold | met | extracted LNA |
+| Upper corner, field range | 100 to 300 Hz | 125.7 to 176.9 Hz | ss_cold, ff_hot | met | extracted LNA |
+| THD at 250 uV peak and 1 kHz, spike range | ≤ 1 % | 0.08137 % | ss_cold | met | extracted LNA |
+| Supply power with the bias reference, typical corner | ≤ 24 uW | 15.45 uW | tt | met | extracted LNA, controller gates in Icarus |
+| Sampled gain at 1 kHz after power-up, spike range | 58 to 62 dB | 59.9 to 60.3 dB | ss_hot, ff_cold | met | extracted LNA, controller gates in Icarus |
+| Sampled field-range gain after a change from the spike range | 38 to 42 dB | 39.72 dB | tt | met | extracted LNA, controller gates in Icarus |
+| Start-up from the supply ramp to a settled output | ≤ 20 ms | 6.625 ms | tt | met | extracted LNA, controller gates in Icarus |
 | Phase margin, low-noise amplifier | ≥ 45 deg | 85.38 deg | ff_cold | met | extracted LNA |
 | Phase margin, band-setting stage, spike range | ≥ 45 deg | 91.3 deg | ff_hot | met | extracted LNA |
 | Phase margin, band-setting stage, field range | ≥ 45 deg | 89.45 deg | ff_cold | met | extracted LNA |
-| Phase margin, output buffer with the sampling load | ≥ 45 deg | 64.43 deg | ff_cold | met | extracted LNA |
-| Gain at 1 kHz, spike range, over mismatch | 58 to 62 dB | 60.11 to 60.17 dB | tt | met | extracted LNA |
-| THD at 250 uV peak and 1 kHz, spike range, over mismatch | ≤ 1 % | 0.1203 % | ss_cold | met | extracted LNA |
-| Model spike-band noise against the transistors | ≤ 1.5 dB | 1.006 dB | ff_hot | met | model |
-| Model SNR of 50 uV spikes through the electrode, stretch | ≥ 10 (stretch) | 14.44 | ss_hot | stretch met | model |
+| Phase margin, output buffer with the sampling load | ≥ 45 deg | 64.42 deg | ff_cold | met | extracted LNA |
+| Gain at 1 kHz, spike range, over mismatch | 58 to 62 dB | 60.12 to 60.16 dB | tt | met | extracted LNA |
+| THD at 250 uV peak and 1 kHz, spike range, over mismatch | ≤ 1 % | 0.1204 % | ss_cold | met | extracted LNA |
+| Model spike-band noise against the transistors | ≤ 1.5 dB | 1.331 dB | ff_hot | met | model |
+| Model SNR of 50 uV spikes through the electrode, stretch | ≥ 10 (stretch) | 18.23 | ss_hot | stretch met | model |
 | Controller bench failures against its model | ≤ 0 | 0 | tt | met | RTL and gates, Icarus |
 | Unknown controller outputs after reset, Icarus | ≤ 0 | 0 | tt | met | RTL and gates, Icarus |
 | Worst setup slack at the slow and fast corners | ≥ 0 ns | 39997 ns | tt | met | OpenROAD flow |
 | Worst hold slack at the slow and fast corners | ≥ 0 ns | 0.1317 ns | tt | met | OpenROAD flow |
 | Routing violations after the flow | ≤ 0 | 0 | tt | met | OpenROAD flow |
-| LNA inverting input from vcm, field range | ≤ 20 mV | 0.9192 mV | ss_cold | met | extracted LNA |
-| LNA non-inverting input from vcm, field range | ≤ 20 mV | 0.0846 mV | ff_cold | met | extracted LNA |
+| LNA inverting input from vcm, field range | ≤ 20 mV | 1.018 mV | ss_cold | met | extracted LNA |
+| LNA non-inverting input from vcm, field range | ≤ 20 mV | 0.09406 mV | ss_cold | met | extracted LNA |
 | Band-stage summing node from vcm, field range | ≤ 20 mV | 0.5338 mV | ff_hot | met | extracted LNA |
-| LNA inverting input from vcm, spike range | ≤ 20 mV | 1.095 mV | ss_cold | met | extracted LNA |
-| LNA non-inverting input from vcm, spike range | ≤ 20 mV | 0.1721 mV | ss_cold | met | extracted LNA |
+| LNA inverting input from vcm, spike range | ≤ 20 mV | 0.9611 mV | ss_cold | met | extracted LNA |
+| LNA non-inverting input from vcm, spike range | ≤ 20 mV | 0.09903 mV | ff_cold | met | extracted LNA |
 | Band-stage summing node from vcm, spike range | ≤ 20 mV | 0.1834 mV | ff_hot | met | extracted LNA |
 | Phase margin, low-noise amplifier in preset | ≥ 45 deg | 55.51 deg | ss_hot | met | extracted LNA |
-| Phase margin, low-noise amplifier with its reset on | ≥ 45 deg | 81.08 deg | ff_cold | met | extracted LNA |
-| LNA input difference 0.1 ms after its reset is released | ≤ 1 mV | 0.9339 mV | ss_cold | met | extracted LNA |
-| THD of a 5 mVpp, 10 Hz field potential, field range | ≤ 1 % | 0.8915 % | ff_hot | met | extracted LNA |
-| THD at 500 uV peak and 1 kHz, spike range | ≤ 1 % | 0.274 % | ss_cold | met | extracted LNA |
-| THD of a 5 mVpp, 10 Hz field potential, LNA reset released at either peak | ≤ 1 % | 2.964 % | ff_hot | missed | extracted LNA |
+| Phase margin, low-noise amplifier with its reset on | ≥ 45 deg | 81.09 deg | ff_cold | met | extracted LNA |
+| LNA input difference 0.1 ms after its reset is released | ≤ 1 mV | 0.9383 mV | ss_cold | met | extracted LNA, controller gates in Icarus |
+| THD of a 5 mVpp, 10 Hz field potential, field range | ≤ 1 % | 0.9988 % | ff_hot | met | extracted LNA |
+| LNA output centre from vcm with a 5 mVpp, 10 Hz field potential | ≤ 25 mV | 11.7 mV | ss_hot | met | extracted LNA |
+| THD at 500 uV peak and 1 kHz, spike range | ≤ 1 % | 0.2741 % | ss_cold | met | extracted LNA |
+| THD of a 5 mVpp, 10 Hz field potential, LNA reset released at either peak | ≤ 1 % | 0.9562 % | ff_hot | met | extracted LNA |
 | LNA output tone in the swing test, peak | ≥ 500 mV | 516.9 mV | ss_hot | met | extracted LNA |
-| THD of the LNA output at 0.5 V peak, harmonics 2 to 9 | ≤ 1 % | 0.8183 % | ss_hot | met | extracted LNA |
-| LNA output from vcm after the reset sequence, over mismatch | ≤ 50 mV | 1.545 mV | ss_cold | met | extracted LNA |
+| THD of the LNA output at 0.5 V peak, harmonics 2 to 9 | ≤ 1 % | 0.8182 % | ss_hot | met | extracted LNA |
+| LNA output from vcm after the reset sequence, over mismatch | ≤ 50 mV | 1.462 mV | ss_cold | met | extracted LNA |
 | LNA output from vcm after the reset sequence, from the top rail | ≤ 50 mV | 1.282 mV | ff_hot | met | extracted LNA |
 | LNA output from vcm after the reset sequence, from the bottom rail | ≤ 50 mV | 1.343 mV | ff_hot | met | extracted LNA |
-| LNA input noise, 300 Hz to 5 kHz, extracted core | ≤ 7 uVrms | 3.629 uVrms | ss_hot | met | extracted LNA |
+| Controller cells, power-up edges off their expected cycle | ≤ 0 | 0 | tt | met | routed cells, transistors |
+| LNA input noise, 300 Hz to 5 kHz, extracted core | ≤ 7 uVrms | 3.027 uVrms | ff_hot | met | extracted LNA |
 
 <!-- results table end -->
 
@@ -126,13 +130,20 @@ region.
 
 channel and channel_modes drive posta_channel with its controller co-simulated. ngspice's d_cosim
 runs the flow's routed gate netlist with the kit's cell models in Icarus, behind XSPICE bridges with
-the kit drivers' edges (benches/parts/ctrl_cosim.sp, doc/design_notes.rst, Section 5.5). The rows
-function, function_modes, startup, power and lna_release in the table above come from the a2ed1e2
-runs, in which those benches drove posta_core from sources in the controller's sequence.
+the kit drivers' edges (benches/parts/ctrl_cosim.sp, doc/design_notes.rst, Section 5.5), and the
+benches take their figures once valid is high. The routed cells at transistor level are judged by
+ctrl_powerup, the power-up sequence with every output edge on its cycle, at tt and ss_cold.
 
-What is not met stands in `signoff/pending`, which CI prints, so the run ends in SIGNOFF OPEN. The
-open items are the field potential stored at a release at ff_hot (field_swing_peak) and the misses
-at the crossing corners (doc/crossings.rst), each with its figures.
+The field rows fit the tone's harmonics together with a straight baseline, because a field peak
+stored at a reset release and the rectified centre still drift in the fit window. The LNA output's
+centre is judged by a row of its own (doc/design_notes.rst, Section 1.16).
+
+What is not met stands in `signoff/pending`, which CI prints, so the run ends in SIGNOFF OPEN. Every
+row of the table is met at the five corners. The open items are misses outside them: the field path
+and the LNA swing at the 70 °C crossings and over mismatch at ff_hot, where the LNA's
+pseudo-resistors rectify the swing, and the LNA's static input offset, which lna_release reads at
+three high-resistance crossings and in 4 of 30 mismatch samples (doc/crossings.rst, Sections 4.0,
+4.6 and 4.7).
 
 The controller (`rtl/posta_ctrl.sv`) synchronises rst_n and mode to clk and drives the resets of
 the core. The table below gives its phases in clock cycles.
@@ -165,10 +176,10 @@ of every configuration in `signoff/`:
 
     make test
 
-`.ci/run` installs what the project uses and runs `make test`. On a clean clone of revision a2ed1e2
-with an empty HOME it took 18.4 minutes on 8 cores: the channel's rows 750 s and its three planted
-faults 267 s. The longest bench is channel_modes, 9.1 minutes for its one run at tt on the extracted
-core in that run.
+`.ci/run` installs what the project uses and runs `make test`. On a clean clone of revision 30c62cd
+with an empty HOME it took 25.6 minutes on 8 cores: the channel's rows 1105 s and its three planted
+faults 296 s. The longest bench is channel_modes, 7.0 minutes for its one run at tt on the extracted
+LNA leaves with the co-simulated controller.
 
 Further make targets:
 
