@@ -363,7 +363,9 @@ The table gives each finding in the project's words. Severity is the reviewers' 
      - The power-up cells run once at tt and once at ss_cold in CI, and over 30 samples as
        ``make ctrl-mc`` outside it. channel_modes stops one tone period after valid (42 ms of
        simulated time instead of 66.3 ms).
-     - The run times of the clean-clone CI run given in the README.
+     - ``.ci/run`` on a clean clone of revision 30c62cd with an empty HOME: 25.6 minutes on 8 cores,
+       the channel's rows 1105 s and its three planted faults 296 s. The longest run was
+       channel_modes at tt, 420 s, and ctrl_powerup took 253 s at tt and 247 s at ss_cold.
 
 4. Records of section 3
 =======================
