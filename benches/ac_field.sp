@@ -18,6 +18,8 @@ let bpf_sn  = abs(v(xdut.xbpf.sn) - v(vcm))*1e3
 echo "dc_lna_inn_mv = $&lna_inn"
 echo "dc_lna_inp_mv = $&lna_inp"
 echo "dc_bpf_sn_mv = $&bpf_sn"
+let lna_out = (v(xdut.lna_out) - v(vcm))*1e3
+echo "dc_lna_out_mv = $&lna_out"
 ac dec 10 1e-6 100k
 wrdata ac.txt v(vout)
 .endc

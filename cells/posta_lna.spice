@@ -5,6 +5,7 @@
 .subckt posta_lna vin vrefel out vcm_lna ib rstg pre preb vdd vss
 XOTA inp inn out ib pre preb vdd vss posta_lna_ota
 XFB  vin vrefel inp inn out vcm_lna rstg pre vdd vss posta_lna_fb
+XSV  inn out vint vcm_lna ib pre vdd vss posta_lna_sv
 
 * ------------------------------------------------------------------------------
 *  Well junctions
@@ -17,7 +18,6 @@ XFB  vin vrefel inp inn out vcm_lna rstg pre vdd vss posta_lna_fb
 * 5.71 um and 157.08 um by 5.79 um. The p-well to deep n-well diode is left
 * out because its model stops the operating point converging at ff_hot. It
 * joins vcm_lna and vdd, two low-impedance nodes.
-XDNN  vss  vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=11.1 perim=13.5
 XDNP  vss  vcm_lna sky130_fd_pr__model__parasitic__diode_ps2dn area=11.1 perim=13.5
 XDNV  vss  vrefel  sky130_fd_pr__model__parasitic__diode_ps2dn area=10.7 perim=13.2
 XDDN  vss  vdd     sky130_fd_pr__model__parasitic__diode_ps2dn area=1058 perim=389

@@ -121,18 +121,8 @@ XCN108  inn  vin  sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 * Cf 0.15 pF, Cin/Cf 108 restores 40 dB after the electrode divider
 XCFN   inn  out  sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 
-* Feedback pseudo-resistor, a balanced pfet pair beside a balanced nfet chain,
-* all on vcm_lna wells. The pfet leaks most at fs and the nfet most at sf, so
-* each holds the skewed corner where the other is weak. The pfet length keeps
-* f_low_field under 2 Hz at fs and 70 C. One nfet pair of 0.42/16 gives 5.5 pS
-* at sf and 70 C, so each half is two devices in series. The outer ones are
-* W 0.5 because 0.42/20 gives a singular operating point at ss.
-XPN1  inn  gn   gn   vcm_lna sky130_fd_pr__pfet_01v8 W=0.42 L=0.47 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPN2  out  gn   gn   vcm_lna sky130_fd_pr__pfet_01v8 W=0.42 L=0.47 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNN1  inn  mn   na   vcm_lna sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
-XNN2  na   mn   mn   vcm_lna sky130_fd_pr__nfet_01v8 W=0.42 L=16   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNN3  out  mn   nb   vcm_lna sky130_fd_pr__nfet_01v8 W=0.5  L=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
-XNN4  nb   mn   mn   vcm_lna sky130_fd_pr__nfet_01v8 W=0.42 L=16   ad=0.12 as=0.12 pd=1.42 ps=1.42
+* inn has no DC path of its own here, the servo's return element in
+* posta_lna_sv holds it
 
 * Weak reset, about 1 Gohm at rstg = vrst, isolated p-well on vcm_lna
 XSN   inn  rstg out  vcm_lna sky130_fd_pr__nfet_01v8 W=0.42 L=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
