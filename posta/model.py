@@ -58,6 +58,8 @@ TERMINALS = {
 }
 OP_NETS = ("inp", "inn", "tail", "x", "d", "s3", "s4", "ib_lna", "ib_buf", "tail_s", "tail_f", "vrst")
 BIAS_NETS = ("ib_lna", "ib_buf", "tail_s", "tail_f", "vrst")
+DEVICE_QUANTITIES = ("gm", "gmbs", "cgg", "cgd")
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class ModelError(ValueError):
@@ -78,6 +80,7 @@ class Device:
     gamma: float = 0.0          # thermal drain noise over 4kT*gm
     flicker: float = 0.0        # V^2, gate noise times f, fitted over the band
     toxe: float = 0.0           # m
+    gate: float = 0.0           # F, gate to every terminal but the drain
 
     @property
     def k(self):
@@ -104,6 +107,12 @@ class Gains:
     def penalty(self):
         """Noise gain over Cin/Cf."""
         return self.noise * self.divider / self.signal
+
+
+@dataclass
+class Networks:
+    inp: float                  # F, reference side at inp
+    inn: float                  # F, signal side at inn, Cf included
 
 
 # ------------------------------------------------------------------------------
@@ -135,6 +144,24 @@ def flicker_density(pair, mirror, resistance):
     """Input-referred 1/f noise of both halves times f, V^2 (Kim and Kim's (6))."""
     ratio = degenerated_gm(mirror.gm, mirror.gmbs, resistance) / pair.gm
     return 2 * (pair.flicker + mirror.flicker * ratio ** 2)
+
+
+def gate_penalty(gate_inp, gate_inn, networks):
+    """Power factor on the OTA's input noise from the pair's gate capacitance,
+    the Cp of Kim and Kim's (Cs + Cf + Cp)/Cf, averaged over both halves.
+    The loop run's source in series with inp leaves it out, because the tail
+    follows that source and the gates hold their charge. The pair's own noise
+    moves the tail against the gates instead, and they share that charge with
+    the floating input networks."""
+    inp_side = (1 + gate_inp / networks.inp) ** 2
+    inn_side = (1 + gate_inn / networks.inn) ** 2
+    return 0.5 * (inp_side + inn_side)
+
+
+def gate_noise(first_stage_power, penalty):
+    """Output noise power that the pair's gate capacitance adds to the first
+    stage's own, V^2."""
+    return (penalty - 1) * first_stage_power
 
 
 # ------------------------------------------------------------------------------
@@ -321,21 +348,59 @@ def fit_loop(frequency, loop_gain):
     return loop
 
 
-def read_gains(path_tian, path_gains):
-    """Loop fit and the loop-ideal gains in the reference band."""
-    frequency, vectors = measure.read_wrdata(path_tian, 4)
-    loop_gain = measure.tian_loop_gain(*vectors)
-    other, (noise, signal, vin, bias) = measure.read_wrdata(path_gains, 4)
+def read_loop_run(path_tian, path_other, vectors):
+    """Loop gain, the reference band and the other run's vectors."""
+    frequency, tian = measure.read_wrdata(path_tian, 4)
+    loop_gain = measure.tian_loop_gain(*tian)
+    other, values = measure.read_wrdata(path_other, vectors)
     if other.size != frequency.size or not np.allclose(other, frequency):
-        raise ModelError("loop-gain and gain runs have different frequencies")
+        raise ModelError(f"{path_other}: frequencies differ from the loop-gain run")
     band = (frequency >= REFERENCE_BAND[0]) & (frequency <= REFERENCE_BAND[1])
     if not band.any():
         raise ModelError("no points in the reference band")
+    return frequency, loop_gain, band, values
+
+
+def read_gains(path_tian, path_gains):
+    """Loop fit and the loop-ideal gains in the reference band."""
+    frequency, loop_gain, band, (noise, signal, vin, bias) = read_loop_run(path_tian, path_gains, 4)
     ideal = 1 + 1 / loop_gain[band]
     gains = Gains(divider=float(np.median(np.abs(vin[band]))),
                   noise=float(np.median(np.abs(noise[band] * ideal))),
                   signal=float(np.median(np.abs(signal[band] * ideal))))
     return fit_loop(frequency, loop_gain), gains, (frequency, bias)
+
+
+def read_networks(path_tian, path_networks, gains):
+    """Capacitance of each input network in the reference band, from 1 A into
+    inp_fb (its own voltage) and into inn (the output through Cf)."""
+    frequency, loop_gain, band, (inp, out) = read_loop_run(path_tian, path_networks, 2)
+    omega = 2 * np.pi * frequency[band]
+    feedback = float(np.median(1 / (omega * np.abs(out[band] * (1 + 1 / loop_gain[band])))))
+    networks = Networks(inp=float(np.median(1 / (omega * np.abs(inp[band])))), inn=gains.noise * feedback)
+    if not (networks.inp > 0 and networks.inn > 0 and math.isfinite(networks.inp + networks.inn)):
+        raise ModelError(f"{path_networks}: no input-network capacitance")
+    return networks
+
+
+def gate_wiring(netlist_text):
+    """Extracted wiring capacitance from each pair gate to the tail, F."""
+    wiring = {}
+    for name in ("m1", "m2"):
+        gate, body = DEVICES[name][1], DEVICES[name][3]
+        wiring[name] = 0.0
+        for words in _subcircuit(netlist_text, "posta_lna_ota"):
+            if words[0][0].lower() != "c" or len(words) < 4 or {words[1], words[2]} != {gate, body}:
+                continue
+            wiring[name] += spice_value(words[3])
+    return wiring
+
+
+def spice_value(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.lower())
+    if not match:
+        raise ModelError(f"unreadable value: {word}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
 
 
 def read_bias_noise(path, transimpedance, band=SPIKE_BAND):
@@ -399,7 +464,7 @@ def device_deck(devices, voltages, title="device noise runs"):
     lines += [".control", "set num_threads=1", "op"]
     for name in devices:
         inner = f"@m.x{name}.m{DEVICES[name][0]}"
-        for quantity in ("gm", "gmbs"):
+        for quantity in DEVICE_QUANTITIES:
             lines += [f"let {quantity}_{name} = {inner}[{quantity}]",
                       f'echo "DEV {name}_{quantity} $&{quantity}_{name}"']
         lines += [f"let id_{name} = i(vd_{name})", f'echo "DEV {name}_id $&id_{name}"']
@@ -442,32 +507,38 @@ def average(first, second):
     return 0.5 * (first + second)
 
 
-def evaluate(devices, voltages, loop, gains, bias_power, temp_c):
+def evaluate(devices, voltages, loop, gains, networks, bias_power, temp_c):
     """Model figures from the device, operating-point and loop runs."""
     kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
     pair = Device(
         width=devices["m1"].width, length=devices["m1"].length,
         **{key: average(getattr(devices["m1"], key), getattr(devices["m2"], key))
-           for key in ("current", "gm", "gmbs", "gamma", "flicker", "toxe")})
+           for key in ("current", "gm", "gmbs", "gamma", "flicker", "toxe", "gate")})
     mirror = Device(
         width=devices["m3"].width, length=devices["m3"].length,
         **{key: average(getattr(devices["m3"], key), getattr(devices["m4"], key))
-           for key in ("current", "gm", "gmbs", "gamma", "flicker", "toxe")})
+           for key in ("current", "gm", "gmbs", "gamma", "flicker", "toxe", "gate")})
     resistance = average(voltages["s3"] / devices["m3"].current, voltages["s4"] / devices["m4"].current)
 
     thermal = thermal_density(pair, mirror, resistance, kt4)
     flicker = flicker_density(pair, mirror, resistance)
     poles = closed_loop(loop)
     noise_gain = gains.noise * loop.gain / (1 + loop.gain)
-    thermal_part = tissue_noise(output_noise(thermal, 0.0, noise_gain, poles), gains, loop)
-    flicker_part = tissue_noise(output_noise(0.0, flicker, noise_gain, poles), gains, loop)
-    bias_part = tissue_noise(bias_power, gains, loop)
-    total = tissue_noise(output_noise(thermal, flicker, noise_gain, poles) + bias_power, gains, loop)
-    return {
-        "model_uvrms": total * 1e6,
-        "thermal_uvrms": thermal_part * 1e6,
-        "flicker_uvrms": flicker_part * 1e6,
-        "bias_uvrms": bias_part * 1e6,
+    penalty = gate_penalty(devices["m1"].gate, devices["m2"].gate, networks)
+
+    # Output noise power of each term, V^2
+    terms = {
+        "thermal": output_noise(thermal, 0.0, noise_gain, poles),
+        "flicker": output_noise(0.0, flicker, noise_gain, poles),
+    }
+    terms["gate"] = gate_noise(terms["thermal"] + terms["flicker"], penalty)
+    terms["bias"] = bias_power
+    total = sum(terms.values())
+
+    figures = {"model_uvrms": tissue_noise(total, gains, loop) * 1e6}
+    figures.update({f"{name}_uvrms": tissue_noise(power, gains, loop) * 1e6 for name, power in terms.items()})
+    figures.update({f"{name}_share": power / total for name, power in terms.items()})
+    figures.update({
         "gm1_us": pair.gm * 1e6,
         "gm3_us": mirror.gm * 1e6,
         "gm3_degenerated_us": degenerated_gm(mirror.gm, mirror.gmbs, resistance) * 1e6,
@@ -482,12 +553,20 @@ def evaluate(devices, voltages, loop, gains, bias_power, temp_c):
         "loop_fit_db": loop.error_db,
         "divider": gains.divider,
         "penalty": gains.penalty,
-    }
+        "gate_inp_pf": devices["m1"].gate * 1e12,
+        "gate_inn_pf": devices["m2"].gate * 1e12,
+        "network_inp_pf": networks.inp * 1e12,
+        "network_inn_pf": networks.inn * 1e12,
+        "gate_penalty": penalty,
+    })
+    return figures
 
 
 def run(folder, header, netlist, root, temp_c):
     folder = Path(folder)
-    devices = first_stage(Path(netlist).read_text())
+    netlist_text = Path(netlist).read_text()
+    devices = first_stage(netlist_text)
+    wiring = gate_wiring(netlist_text)
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=root))
     parts = Path(root) / "benches" / "parts"
 
@@ -499,6 +578,7 @@ def run(folder, header, netlist, root, temp_c):
 
     run_deck(folder, "model_loop", compose("model loop", header, netlist, (parts / "model_loop.sp").read_text()))
     loop, gains, transimpedance = read_gains(folder / "loop_tian.txt", folder / "loop_gains.txt")
+    networks = read_networks(folder / "loop_tian.txt", folder / "loop_networks.txt", gains)
 
     levels = "".join(f".param v_{net}={voltages[net]:.6f}\n" for net in BIAS_NETS)
     run_deck(folder, "model_bias", compose("model bias", header, netlist,
@@ -506,7 +586,7 @@ def run(folder, header, netlist, root, temp_c):
     bias_power = read_bias_noise(folder / "bias_noise.txt", transimpedance)
 
     device_log = run_deck(folder, "model_devices", device_deck(devices, voltages).replace("{header}", str(header)))
-    names = [f"{name}_{quantity}" for name in devices for quantity in ("gm", "gmbs", "id")]
+    names = [f"{name}_{quantity}" for name in devices for quantity in DEVICE_QUANTITIES + ("id",)]
     values = require(read_lines(device_log, "DEV"), names, "device runs")
     toxe = read_toxe(device_log, list(devices))
     kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
@@ -514,14 +594,18 @@ def run(folder, header, netlist, root, temp_c):
     for name, device in devices.items():
         device.gm, device.gmbs = values[f"{name}_gm"], values[f"{name}_gmbs"]
         device.current = abs(values[f"{name}_id"])
+        # cgd is dQg/dVd, so it is negative
+        device.gate = values[f"{name}_cgg"] + values[f"{name}_cgd"] + wiring.get(name, 0.0)
         if device.gm <= 0 or device.current <= 0:
             raise ModelError(f"{name}: no conduction at the LNA operating point")
+        if name in wiring and device.gate <= 0:
+            raise ModelError(f"{name}: no gate capacitance")
         thermal, flicker = read_device_noise(folder / f"noise_{name}.txt")
         device.gamma = thermal / (kt4 * device.gm)
         device.flicker = flicker / device.gm ** 2 / math.log(high / low)
         device.toxe = toxe[name]
 
-    figures = evaluate(devices, voltages, loop, gains, bias_power, temp_c)
+    figures = evaluate(devices, voltages, loop, gains, networks, bias_power, temp_c)
     figures["spice_uvrms"] = spice_uvrms
     figures["agree_db"] = abs(20 * math.log10(figures["model_uvrms"] / spice_uvrms))
 

@@ -9,7 +9,7 @@ import pytest
 from scipy.integrate import quad
 
 from posta import measure, model
-from posta.model import Device, Gains, Loop, ModelError
+from posta.model import Device, Gains, Loop, ModelError, Networks
 
 KT4 = 4 * 1.380649e-23 * 300.0
 FAR = 1e15
@@ -181,6 +181,63 @@ def test_response_must_cover_the_band():
 
 
 # ------------------------------------------------------------------------------
+#  Pair gate capacitance and term shares
+# ------------------------------------------------------------------------------
+
+def test_gate_penalty_of_equal_halves():
+    # 2 pF against 16 pF raises the noise gain by 1/8 on either side
+    networks = Networks(inp=16e-12, inn=16e-12)
+    penalty = model.gate_penalty(2e-12, 2e-12, networks)
+    assert penalty == pytest.approx(1.125 ** 2, rel=1e-12)
+    assert model.gate_noise(4e-10, penalty) == pytest.approx(0.265625 * 4e-10, rel=1e-12)
+
+
+def test_gate_penalty_keeps_each_gate_with_its_network():
+    networks = Networks(inp=16e-12, inn=32e-12)
+    assert model.gate_penalty(2e-12, 4e-12, networks) == pytest.approx(1.125 ** 2, rel=1e-12)
+    assert model.gate_penalty(4e-12, 2e-12, networks) == pytest.approx((1.25 ** 2 + 1.0625 ** 2) / 2, rel=1e-12)
+
+
+def test_no_gate_capacitance_adds_nothing():
+    penalty = model.gate_penalty(0.0, 0.0, Networks(inp=16e-12, inn=16e-12))
+    assert model.gate_noise(4e-10, penalty) == 0.0
+
+
+def figures_of_a_known_lna(gate):
+    pair = dict(width=480, length=2, current=1.5e-6, gm=30e-6, gmbs=8e-6, gamma=0.55, flicker=1e-12,
+                toxe=4.23e-9, gate=gate)
+    mirror = dict(width=150, length=2, current=1.5e-6, gm=40e-6, gmbs=7e-6, gamma=0.6, flicker=3e-12,
+                  toxe=4.148e-9, gate=1e-12)
+    devices = {"m1": Device(**pair), "m2": Device(**pair), "m3": Device(**mirror), "m4": Device(**mirror)}
+    voltages = {"s3": 0.3, "s4": 0.3}
+    loop = Loop(gain=200.0, pole1=80.0, pole2=400e3, zero=-350e3)
+    gains = Gains(divider=0.91, noise=103.0, signal=100.5)
+    networks = Networks(inp=16e-12, inn=16e-12)
+    return model.evaluate(devices, voltages, loop, gains, networks, 1e-10, 27.0)
+
+
+def test_gate_term_of_a_known_lna():
+    plain = figures_of_a_known_lna(0.0)
+    figures = figures_of_a_known_lna(2e-12)
+    assert plain["gate_uvrms"] == 0.0
+    assert figures["gate_penalty"] == pytest.approx(1.125 ** 2, rel=1e-12)
+    first_stage = figures["thermal_uvrms"] ** 2 + figures["flicker_uvrms"] ** 2
+    assert figures["gate_uvrms"] ** 2 == pytest.approx(0.265625 * first_stage, rel=1e-9)
+    assert figures["thermal_uvrms"] == pytest.approx(plain["thermal_uvrms"], rel=1e-12)
+    assert figures["bias_uvrms"] == pytest.approx(plain["bias_uvrms"], rel=1e-12)
+
+
+def test_shares_sum_to_the_total():
+    figures = figures_of_a_known_lna(2e-12)
+    terms = ("thermal", "flicker", "gate", "bias")
+    assert sum(figures[f"{term}_share"] for term in terms) == pytest.approx(1.0, rel=1e-12)
+    assert sum(figures[f"{term}_uvrms"] ** 2 for term in terms) == pytest.approx(figures["model_uvrms"] ** 2, rel=1e-12)
+    for term in terms:
+        assert figures[f"{term}_share"] == pytest.approx((figures[f"{term}_uvrms"] / figures["model_uvrms"]) ** 2)
+        assert 0 < figures[f"{term}_share"] < 1
+
+
+# ------------------------------------------------------------------------------
 #  Block-run readers
 # ------------------------------------------------------------------------------
 
@@ -256,6 +313,53 @@ def test_missing_or_garbled_runs_fail(tmp_path):
         model.read_device_noise(tmp_path / "garbled.txt")
     with pytest.raises(measure.MeasureError):
         model.read_gains(tmp_path / "absent.txt", tmp_path / "absent.txt")
+
+
+def write_columns(path, frequency, *vectors):
+    np.savetxt(path, np.column_stack([column for vector in vectors for column in (frequency, vector)]))
+
+
+def write_loop(folder, frequency, loop_gain):
+    # Tian's vectors reduced to den = vx_v, so that T = den / (1 - den)
+    den = loop_gain / (1 + loop_gain)
+    zero = np.zeros(frequency.size)
+    write_columns(folder / "tian.txt", frequency, den, zero, zero, zero)
+
+
+def test_networks_of_known_capacitances(tmp_path):
+    frequency = np.logspace(0, 5, 101)
+    write_loop(tmp_path, frequency, np.full(frequency.size, 99.0))
+    omega = 2 * np.pi * frequency
+    # Cf 0.157 pF through a loop of 99, inp 16.6 pF on its own
+    write_columns(tmp_path / "networks.txt", frequency, 1 / (omega * 16.6e-12), 0.99 / (omega * 0.157e-12))
+    networks = model.read_networks(tmp_path / "tian.txt", tmp_path / "networks.txt", Gains(0.91, 103.0, 100.5))
+    assert networks.inp == pytest.approx(16.6e-12, rel=1e-9)
+    assert networks.inn == pytest.approx(103.0 * 0.157e-12, rel=1e-9)
+
+
+def test_networks_of_other_runs_fail(tmp_path):
+    frequency = np.logspace(0, 5, 101)
+    write_loop(tmp_path, frequency, np.full(frequency.size, 99.0))
+    write_columns(tmp_path / "networks.txt", frequency[:-1], np.ones(100), np.ones(100))
+    gains = Gains(0.91, 103.0, 100.5)
+    with pytest.raises(ModelError):
+        model.read_networks(tmp_path / "tian.txt", tmp_path / "networks.txt", gains)
+    with pytest.raises(measure.MeasureError):
+        model.read_networks(tmp_path / "tian.txt", tmp_path / "absent.txt", gains)
+    (tmp_path / "garbled.txt").write_text("1 2 1\n")
+    with pytest.raises(measure.MeasureError):
+        model.read_networks(tmp_path / "tian.txt", tmp_path / "garbled.txt", gains)
+
+
+def test_gate_wiring_from_the_extracted_netlist():
+    wired = NETLIST.replace(".ends posta_lna_ota", "Cw1 inp tail 5.5e-14\nCw2 tail inn 62f\nCw3 inp x 3e-14\n"
+                                                   "C4 inn tail 1e-15\n.ends posta_lna_ota")
+    wiring = model.gate_wiring(wired)
+    assert wiring["m1"] == pytest.approx(55e-15, rel=1e-12)
+    assert wiring["m2"] == pytest.approx(63e-15, rel=1e-12)
+    assert model.gate_wiring(NETLIST) == {"m1": 0.0, "m2": 0.0}
+    with pytest.raises(ModelError):
+        model.gate_wiring(NETLIST.replace(".ends posta_lna_ota", "Cw1 inp tail 5.5x-14\n.ends posta_lna_ota"))
 
 
 def test_toxe_must_be_read_for_every_device():

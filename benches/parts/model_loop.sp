@@ -1,5 +1,5 @@
 * ==============================================================================
-*  model_loop.sp    LNA loop gain, noise gain and signal gain
+*  model_loop.sp    LNA loop gain, gains and input networks
 * ==============================================================================
 
 * posta/model.py puts the corner's header and cells ahead of this body. The
@@ -7,7 +7,7 @@
 * OTA output (x) and a noise source put in series with the OTA's inp.
 .include benches/parts/bench_parts.sp
 .include benches/parts/posta.sp
-.param tian_voltage=0 tian_current=0 inject=0 source=0 bias=0
+.param tian_voltage=0 tian_current=0 inject=0 source=0 bias=0 probe_inp=0 probe_inn=0
 
 Vdd  vdd  0 {vdd}
 Vdds vdds 0 {vdd}
@@ -28,6 +28,10 @@ Rpre  pre_drive  rst_pre 1k
 
 * current into the LNA bias node, where the bias block's noise enters
 Iib  0 ib_lna dc 0 ac {bias}
+
+* currents into both input networks, for their capacitances
+Iinp 0 inp_fb dc 0 ac {probe_inp}
+Iinn 0 inn    dc 0 ac {probe_inn}
 
 XBIAS ibias ib_lna ib_buf tail_s tail_f vcm vrst vdd 0 posta_bias
 XCLK  clk mode rst_lna rst_bpf rst_pre rst_bpf vrst ph1 ph1b ph2 ph2b m mb rb rbb pk pkb
@@ -102,5 +106,19 @@ let out_n = ac3.out_n
 let out_s = ac4.out_s
 let vin_s = ac4.vin_s
 wrdata loop_gains.txt out_n out_s vin_s out_b
+
+* input networks, inp from its own voltage and inn through Cf
+alterparam bias=0
+alterparam probe_inp=1
+reset
+ac dec 20 1 10meg
+let net_inp = v(inp_fb)
+alterparam probe_inp=0
+alterparam probe_inn=1
+reset
+ac dec 20 1 10meg
+let out_inn = v(lna_out)
+let net_inp = ac6.net_inp
+wrdata loop_networks.txt net_inp out_inn
 .endc
 .end
