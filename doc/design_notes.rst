@@ -760,3 +760,61 @@ Band-setting stage                0.35 µVrms   not modelled
 The resistor figure is the remainder of the total, because ngspice lists no contribution for the
 extracted resistors. The tail and the band stage are outside the form of Kim and Kim and are not
 added to the model.
+
+6.5 Pair gate capacitance missing from the noise gain
+-----------------------------------------------------
+The model read 1.10 dB to 1.33 dB below the channel's .noise at the five corners, worst at ff_hot. A
+.noise of the model bench's channel deck at tt with per-device contributions showed every
+first-stage source 1.25 to 1.32 times the model's figure in power, while the bias sink agreed. The
+gain that carries the OTA's input noise to the output was short, not one of the sources. The table
+gives the split at the tissue (extracted LNA leaves, revision 56af5b3).
+
+================================  ===========  ===========
+Source                            Transistors  Model
+================================  ===========  ===========
+Input pair, thermal               1.90 µVrms   1.65 µVrms
+Input pair, 1/f                   1.04 µVrms   0.91 µVrms
+Degeneration resistors            0.96 µVrms   0.84 µVrms
+Mirror devices, thermal           0.32 µVrms   0.28 µVrms
+Bias sink                         1.24 µVrms   1.23 µVrms
+================================  ===========  ===========
+
+ngspice lists the extracted resistors as inoise_total_r entries, and their 0.96 µVrms is the
+remainder that note 6.4 assigned to them.
+
+The loop deck measures the noise gain with a source in series with inp. The tail follows that
+source, so the pair's gate capacitance (gate to source and to the well, both on the tail) holds its
+charge and drops out of the gain. The pair's own noise moves the tail against the gates instead, and
+each gate shares that charge with its floating input network. An AC current across the pair's
+channel (tail to x, in a copy of the extracted posta_lna_ota) reached the LNA output 1.121 times as
+strongly as the series source at tt and 1.142 times at ff_hot, after division by the pair's gm. The
+device runs give 1.95 pF from each gate to the tail at tt, and extraction adds 55 fF to 62 fF of
+wiring, against 16.6 pF at inp. So 1 + Cg/Cinp is 1.121 at tt and 1.141 at ff_hot. Cg is the Cp
+of Kim and Kim's penalty (Cs + Cf + Cp)/Cf on inn, and (Cinp + Cg)/Cinp is its counterpart on inp.
+
+The model now carries a gate term, (P − 1) times the thermal and 1/f power of the first stage, where
+P is the mean of (1 + Cg/Cinp)² and (1 + Cg/Cinn)² and Cinn includes Cf. Cg comes from the device
+runs (cgg and cgd) and the extracted gate-to-tail capacitors, and Cinp and Cinn from two AC runs
+added to the loop deck (1 A into inp and into inn). The MIM capacitors are smallest at ff, so the
+term weighs most there. The circuit is unchanged.
+
+Fix results, from ``signoff sim signoff/posta.toml model --corner C`` on the extracted LNA leaves,
+before at revision 56af5b3 and after at revision f7d87fa, are given in the table. The gate term and
+its share of the model's noise power are from the runs after the fix.
+
+=======  ===============  ==============  ==========  ==========
+Corner   agree_db before  agree_db after  Gate term   Gate share
+=======  ===============  ==============  ==========  ==========
+tt       1.19 dB          0.42 dB         1.07 µVrms  16.2%
+ss_cold  1.10 dB          0.49 dB         0.91 µVrms  13.0%
+ss_hot   1.19 dB          0.49 dB         1.10 µVrms  14.9%
+ff_hot   1.33 dB          0.35 dB         1.31 µVrms  20.1%
+ff_cold  1.24 dB          0.37 dB         1.08 µVrms  18.1%
+=======  ===============  ==============  ==========  ==========
+
+The model still reads low, because it leaves out the LNA's bias diode (0.50 µVrms at tt), the band
+stage (0.35 µVrms), the LNA tail (0.25 µVrms) and the second stage (0.17 µVrms). On copies of the
+schematic netlist at tt, run through posta.model directly, the model reads 0.33 dB below the
+transistors as drawn, 0.28 dB with the pair halved and 0.23 dB with the degeneration removed,
+against 1.20 dB, 0.76 dB and 1.24 dB without the gate term. snr_50uv falls with the larger model
+noise, to 18.2 at tt and 16.5 at ff_hot.
