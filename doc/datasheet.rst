@@ -191,34 +191,40 @@ their operating point for K_p and K_n, the LNA's operating point for gm1, gm3 an
 and its loop response for the poles and the zero. The mirror enters as Gm3 = gm3/(1 + (gm3 +
 gmbs3)·R) with the resistors' own 4kT/R. The model also carries the current noise of the LNA's bias
 sink, which reaches the output through the LNA's bias mirror and which the paper's form leaves out.
-The rows model_agree and model_snr_stretch of Table 5.1 give its figures at the five corners.
+The pair's gate capacitance Cg enters the noise gain as the Cp of the paper's (Cs + Cf + Cp)/Cf on
+inn and as (Cinp + Cg)/Cinp on inp, with Cg from the device runs and the extracted gate-to-tail
+wiring, and the two input networks from AC runs of the loop (doc/design_notes.rst, 6.5). The rows
+model_agree and model_snr_stretch of Table 5.1 give its figures at the five corners.
 
-The table gives the model's terms at tt, from ``signoff sim signoff/posta.toml model --corner tt``
-with the LNA leaves extracted (revision 884eae2, the circuits of this revision).
+The table gives the model's terms at tt and their shares of the model's noise power, from ``signoff
+sim signoff/posta.toml model --corner tt`` with the LNA leaves extracted (revision f7d87fa).
 
-==================================  ==================
-Term                                Value at tt
-==================================  ==================
-Pair and mirror, thermal            1.87 µVrms
-Pair and mirror, 1/f                0.92 µVrms
-Bias sink                           1.23 µVrms
-Model total                         2.42 µVrms
+==================================  ==========================  ======
+Term                                Value at tt                 Share
+==================================  ==========================  ======
+Pair and mirror, thermal            1.87 µVrms                  50.1%
+Pair and mirror, 1/f                0.92 µVrms                  12.1%
+Pair gate capacitance               1.07 µVrms                  16.2%
+Bias sink                           1.23 µVrms                  21.6%
+Model total                         2.65 µVrms
 Transistors (.noise of channel)     2.78 µVrms
 gm1, gm3, degenerated Gm3           31.1, 42.0, 4.03 µS
 Degeneration R                      191 kΩ
 K_p, K_n                            1.12e-24, 2.69e-25
+Cg, Cinp, Cinn                      2.00 pF, 16.6 pF, 16.1 pF
 Closed-loop poles, zero             17.2 kHz, 399 kHz, 356 kHz
 Electrode divider                   0.909
-==================================  ==================
+==================================  ==========================  ======
 
-The bias sink units on ibias are W 2, L 8, which leaves the sink's noise about a fifth of the noise power
-at tt (1.25 µVrms of 2.78 µVrms in a .noise run with per-device contributions). The model reads 1.0 dB to 1.4 dB below the transistors, because it leaves out the LNA's
-tail (about 0.57 µVrms at tt), its second-stage devices, the band stage (about 0.35 µVrms) and the
-buffer.
+The bias sink units on ibias are W 2, L 8, which leaves the sink's noise about a fifth of the noise
+power at tt (1.24 µVrms of 2.78 µVrms in a .noise run with per-device contributions). The model
+reads 0.35 dB to 0.49 dB below the transistors over the five corners, because it leaves out the
+LNA's bias diode (about 0.50 µVrms at tt), its tail (about 0.25 µVrms), its second-stage devices,
+the band stage (about 0.35 µVrms) and the buffer.
 
 The SNR figures are peak over rms noise of a biphasic spike arriving through the electrode and
 filtered by the channel's AC response with the clock held, so signal and noise both see the spike
-band of 300 Hz to 5 kHz. At tt the model gives an SNR of 19.9, 39.8, 79.6 and 199 for spikes of 50,
+band of 300 Hz to 5 kHz. At tt the model gives an SNR of 18.2, 36.5, 72.9 and 182 for spikes of 50,
 100, 200 and 500 µV (same run).
 
 7. Largest signals

@@ -314,8 +314,10 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        the model bench, extracted LNA leaves). With the bias units of W 2, L 8 (doc/design_notes.rst, 6.4) the
        model reads 2.42 µVrms against 2.78 µVrms at tt (1.19 dB) and 1.33 dB at ff_hot (``signoff
        sim`` of the model bench, revision 884eae2), and 1.04 dB to 1.39 dB at the thirteen
-       crossings, with snr_50uv 13.2 or more (``python3 -m posta.crossings --benches model``). The
-       LNA tail and the band stage, which the model leaves out, make most of the difference.
+       crossings, with snr_50uv 13.2 or more (``python3 -m posta.crossings --benches model``). Most
+       of that difference was the pair's gate capacitance, which the loop deck's series source left
+       out of the noise gain. With it the model reads 0.35 dB to 0.49 dB low over the five corners
+       (revision f7d87fa, doc/design_notes.rst, 6.5).
    * - R25
      - The diode_ps2dn well estimates in posta_lna_fb are not extracted by Magic, so LVS of the drawn
        leaf fails on four devices.
