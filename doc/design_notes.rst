@@ -279,6 +279,99 @@ samples past 25 mV. The 70 °C crossings are in doc/crossings.rst, Section 4.6. 
 pseudo-resistors' rectification when hot, which no change of the element has removed (1.13 and
 1.14), and these misses are listed in signoff/pending.
 
+1.17 Field highpass moved to a DC servo
+---------------------------------------
+The pseudo-resistors across Cf set the field highpass and rectified the field swing at 70 °C
+(1.13 to 1.16). Their current at a 0.25 V, 10 Hz output swing must stay small against Cf's 2.4 pA,
+and their nonlinear part smaller still, and no pseudo-resistor alone does both at the skewed hot
+crossings. Three routes were weighed with a first calculation.
+
+=========================================  ===================================================
+Route                                      First calculation
+=========================================  ===================================================
+Switched-capacitor servo                   Corner a capacitor ratio times a clock, but .ac and
+                                           .noise see it frozen with the clock held, so
+                                           f_low_field and the field noise would need
+                                           transients of a clock pin and seconds of record
+Continuous-time servo, bias-set Gm         For a 1 Hz corner with Csv = 4 Cf and Cint = 20 pF,
+                                           Gm = 2π · 1 Hz · Cint · Cf/Csv = 31 pS, a weak-
+                                           inversion pair near 30 pA with a 16 to 1 output
+                                           mirror. Gm follows 1/(n UT), about 25% over 0 °C to
+                                           70 °C, and .ac and .noise describe it exactly
+Current-limited element across Cf          I_b near 0.07 pA for a 1 Hz corner, under the
+                                           0.1 pA or so that one diffusion leaks at 70 °C
+=========================================  ===================================================
+
+The continuous-time servo was chosen. An ideal transconductor was tried first in schematic copies at
+fs_hot_rclow, where field_hot read 2.01% with the pseudo-resistors across Cf. With the servo's
+return element from inn to the integrator output in place of the element across Cf, the live tone
+read 0.04% with a linear transconductor, 0.14% with a tanh of 0.35 V range and 0.32% with a plain
+weak-inversion pair (tanh of 70 mV), so the servo senses out directly, without an attenuator.
+
+posta_lna_sv holds the servo. Its pair compares out with vcm_lna and drives vint, which returns to
+inn through Csv (four units of Cf) and, for DC, through two diode-connected pfets in antiparallel.
+The element across Cf is gone, so inn has no DC path except this return, and the return carries
+only the leakage of inn at a few millivolts. The servo corner is (Csv/Cf) · Gm/(2π Cint).
+
+Because the return element carries DC, the integrator never ramps to feed the pseudo-resistors as in
+a servo that returns through Csv alone. Its DC gain is bounded by the junctions on vint and the
+output conductance of its mirrors: with out and inn held at their levels the integrator reads
+47 dB at tt and ss_cold, 32 dB at sf_hot_rclow and 29 dB at ff_hot (an AC current into vint of the
+model's servo deck, schematic leaves, revision 035ce0e). The preset ties vint to vcm_lna with the
+LNA's own preset.
+
+Every locked row sees the servo as it is. f_low_field is the −3 dB corner of ac_field, and the field
+and spike noise come from .noise. The servo's output current noise is a term of the noise model
+(its own noise run into vint, times the transimpedance from vint to the LNA output), 3 nVrms of
+2.77 µVrms at tt. stab_lna breaks the servo loop at its sense input in each state of the reset
+sequence, with the LNA's own loop closed. In the run the servo loop crosses one at 0.61 Hz to
+0.89 Hz with 77° to 89° of margin, and with the reset on or in preset its gain stays 32 dB or more
+under one (tt, ss_cold and ff_hot, schematic).
+
+1.18 Servo return element in two sections
+-----------------------------------------
+The first return was two of the former elements in series. At ff_hot the LNA output sat at the top
+rail. The middle node's four diffusions leak to their vcm_lna wells about as much as inn's, so the
+section on vint carried the servo's current into the wells instead of into inn, and the servo could
+not supply it. The return is one section.
+
+1.19 Return element with its well on its middle node
+----------------------------------------------------
+A balanced pfet pair with its n-well on its own middle node put both diffusions of each device inside
+the element, and the operating point converged at every corner and crossing. With the n-well's
+junction to the substrate modelled (``diode_ps2dn`` of 11.1 µm², 2.4 pA at ff_hot) the middle node
+fell and every 70 °C corner failed. No well sits on a teraohm node, so the wells are on vcm_lna.
+
+1.20 Operating point with a floating middle node
+------------------------------------------------
+With the balanced pfet pair and nfet chain as the return, wells on vcm_lna, ngspice found no
+operating point at sf_cold_rclow, fs_cold_rchigh, ff_cold_rchigh and ss_cold_rclow: gmin and source
+stepping failed and the transient fallback left inn about 0.58 V from vcm. With an ideal
+transconductor and a 700 GΩ leak across Cint in place of the servo's transistors it still failed at
+sf_cold_rclow or fs_cold_rchigh, and with a linear 2 TΩ return it converged, so the element's
+floating middle nodes were the cause. Loosening reltol to 1e-2 found
+the operating point but left the band stage wrong at ss_cold_rclow, so it was not kept. Two
+diode-connected pfets in antiparallel have no middle node, and every corner and crossing converges
+at the configuration's tolerances.
+
+1.21 Junctions on vint
+----------------------
+With the antiparallel pair the LNA output sat 34 mV from vcm at sf_hot_rclow (ac_field). The
+element is weakest there, so vint stood 62 mV above inn to pass a few femtoamperes, and its two
+diffusions on vint, forward biased into the vcm_lna well by that much, drew 0.49 pA that the servo had
+to supply from its 2 pA output. The two devices now share their vint diffusion, and the output sits
+1.7 mV from vcm at sf_hot_rclow.
+
+1.22 Highpass peaking from the return element
+---------------------------------------------
+The return element and Csv make a zero at G/(2π Csv), and the highpass peaks once the zero passes
+half the servo corner. With L 0.47 µm (the element of 1.19) the fs crossings at 70 °C peaked near
+1 Hz, and f_high_field, read against the peak, fell to 112 Hz and 98 Hz. Csv is four units and the
+element 0.65 µm long, which leaves the passband within 0.05 dB. A weaker return leaves too little
+at sf and 70 °C (W 0.84 µm, L 0.8 µm railed the output at sf_hot_rclow), and diode-connected nfets
+in the same place conduct far too much when hot (f_high_field near 3 Hz, the response one large
+peak).
+
 2. Band-setting stage
 =====================
 

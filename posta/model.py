@@ -56,8 +56,10 @@ TERMINALS = {
     "m3": ("d", "d", "s3", "vss"),
     "m4": ("x", "d", "s4", "vss"),
 }
-OP_NETS = ("inp", "inn", "tail", "x", "d", "s3", "s4", "ib_lna", "ib_buf", "tail_s", "tail_f", "vrst")
+OP_NETS = ("inp", "inn", "tail", "x", "d", "s3", "s4", "ib_lna", "ib_buf", "tail_s", "tail_f", "vrst",
+           "vcm", "vint", "lna_out")
 BIAS_NETS = ("ib_lna", "ib_buf", "tail_s", "tail_f", "vrst")
+SERVO_NETS = ("vcm", "lna_out", "inn", "ib_lna", "vint")
 DEVICE_QUANTITIES = ("gm", "gmbs", "cgg", "cgd")
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -197,9 +199,10 @@ def output_noise(thermal, flicker, gain, poles, band=SPIKE_BAND):
 
 
 def bias_noise(frequency, current_density, transimpedance):
-    """Output noise power of the bias sink's current noise through the LNA,
-    integrated over the run's band, V^2. Kim and Kim leave the tail out as
-    common mode, but the tail current reaches the output here."""
+    """Output noise power of a current noise through the LNA, integrated over
+    the run's band, V^2. Kim and Kim leave the tail out as common mode, but
+    the tail current reaches the output here, and so does the servo's output
+    current through Csv and its return element."""
     return float(np.trapezoid(current_density * np.abs(transimpedance) ** 2, frequency))
 
 
@@ -403,8 +406,9 @@ def spice_value(word):
     return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
 
 
-def read_bias_noise(path, transimpedance, band=SPIKE_BAND):
-    """Output noise power of the bias term from the bias run's current noise."""
+def read_current_noise(path, transimpedance, band=SPIKE_BAND):
+    """Output noise power of a current-noise term (the bias sink into ib_lna,
+    the servo into vint) from its run and its transimpedance to the output."""
     frequency, (current,) = measure.read_wrdata(path, 1)
     if frequency[0] > band[0] * 1.001 or frequency[-1] < band[1] * 0.999:
         raise ModelError(f"{path}: the run does not cover the band")
@@ -507,7 +511,7 @@ def average(first, second):
     return 0.5 * (first + second)
 
 
-def evaluate(devices, voltages, loop, gains, networks, bias_power, temp_c):
+def evaluate(devices, voltages, loop, gains, networks, bias_power, servo_power, temp_c):
     """Model figures from the device, operating-point and loop runs."""
     kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
     pair = Device(
@@ -533,6 +537,7 @@ def evaluate(devices, voltages, loop, gains, networks, bias_power, temp_c):
     }
     terms["gate"] = gate_noise(terms["thermal"] + terms["flicker"], penalty)
     terms["bias"] = bias_power
+    terms["servo"] = servo_power
     total = sum(terms.values())
 
     figures = {"model_uvrms": tissue_noise(total, gains, loop) * 1e6}
@@ -583,7 +588,14 @@ def run(folder, header, netlist, root, temp_c):
     levels = "".join(f".param v_{net}={voltages[net]:.6f}\n" for net in BIAS_NETS)
     run_deck(folder, "model_bias", compose("model bias", header, netlist,
                                            levels + (parts / "model_bias.sp").read_text()))
-    bias_power = read_bias_noise(folder / "bias_noise.txt", transimpedance)
+    bias_power = read_current_noise(folder / "bias_noise.txt", transimpedance)
+
+    servo_frequency, _, _, (servo_transimpedance,) = read_loop_run(folder / "loop_tian.txt",
+                                                                    folder / "loop_servo.txt", 1)
+    levels = "".join(f".param v_{net}={voltages[net]:.6f}\n" for net in SERVO_NETS)
+    run_deck(folder, "model_servo", compose("model servo", header, netlist,
+                                            levels + (parts / "model_servo.sp").read_text()))
+    servo_power = read_current_noise(folder / "servo_noise.txt", (servo_frequency, servo_transimpedance))
 
     device_log = run_deck(folder, "model_devices", device_deck(devices, voltages).replace("{header}", str(header)))
     names = [f"{name}_{quantity}" for name in devices for quantity in DEVICE_QUANTITIES + ("id",)]
@@ -605,7 +617,7 @@ def run(folder, header, netlist, root, temp_c):
         device.flicker = flicker / device.gm ** 2 / math.log(high / low)
         device.toxe = toxe[name]
 
-    figures = evaluate(devices, voltages, loop, gains, networks, bias_power, temp_c)
+    figures = evaluate(devices, voltages, loop, gains, networks, bias_power, servo_power, temp_c)
     figures["spice_uvrms"] = spice_uvrms
     figures["agree_db"] = abs(20 * math.log10(figures["model_uvrms"] / spice_uvrms))
 

@@ -121,6 +121,20 @@ def stability(folder, loops):
         emit(f"a0{suffix}_db", measure.dc_gain_db(loop_gain))
 
 
+def servo_stability(folder, states):
+    """Servo loop in each state of the reset sequence. With the reset on or
+    in preset its gain may stay under one, and then only the peak prints."""
+    for state in states:
+        frequency, vectors = measure.read_wrdata(folder / f"tian_sv{state}.txt", 4)
+        loop_gain = measure.tian_loop_gain(*vectors)
+        peak = float(np.max(np.abs(loop_gain)))
+        emit(f"sv{state}_peak_db", 20 * np.log10(peak))
+        if peak > 1:
+            margin, crossover = measure.phase_margin(frequency, loop_gain)
+            emit(f"pm_sv{state}_deg", margin)
+            emit(f"fc_sv{state}_hz", crossover)
+
+
 # ------------------------------------------------------------------------------
 #  Sampled benches
 # ------------------------------------------------------------------------------
@@ -347,7 +361,8 @@ BENCHES = {
     "lna_swing": lna_swing,
     "ac_field": ac_field,
     "ac_spike": ac_spike,
-    "stab_lna": lambda folder: stability(folder, ["main", "rst", "pre"]),
+    "stab_lna": lambda folder: (stability(folder, ["main", "rst", "pre"]),
+                                servo_stability(folder, ["", "_rst", "_pre"])),
     "stab_bpf": lambda folder: stability(folder, ["spike", "field"]),
     "stab_buf": lambda folder: stability(folder, ["main"]),
     "tone_spike": tone_spike,

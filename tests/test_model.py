@@ -148,6 +148,21 @@ def test_bias_term_of_flat_spectra():
     assert power == pytest.approx(1e-26 * 4e12 * 4700.0, rel=1e-9)
 
 
+def test_servo_term_is_its_own_output_power():
+    # 4e-12 V^2 at the LNA output over a signal gain of 100.5 is 19.9 nV
+    figures = figures_of_a_known_lna(2e-12)
+    assert figures["servo_uvrms"] == pytest.approx(math.sqrt(4e-12) / (100.5 * 200.0 / 201.0) * 1e6, rel=1e-9)
+    assert figures["bias_uvrms"] ** 2 / figures["servo_uvrms"] ** 2 == pytest.approx(25.0, rel=1e-9)
+
+
+def test_current_noise_run_outside_the_band_fails(tmp_path):
+    path = tmp_path / "servo_noise.txt"
+    frequency = np.linspace(300.0, 4000.0, 371)
+    np.savetxt(path, np.column_stack([frequency, np.full(frequency.size, 1e-13)]))
+    with pytest.raises(model.ModelError):
+        model.read_current_noise(path, (frequency, np.full(frequency.size, 1e6)))
+
+
 def test_biphasic_spike_depth():
     time = np.linspace(-2e-3, 4e-3, 60001)
     spike = model.biphasic_spike(time, 50e-6)
@@ -213,7 +228,7 @@ def figures_of_a_known_lna(gate):
     loop = Loop(gain=200.0, pole1=80.0, pole2=400e3, zero=-350e3)
     gains = Gains(divider=0.91, noise=103.0, signal=100.5)
     networks = Networks(inp=16e-12, inn=16e-12)
-    return model.evaluate(devices, voltages, loop, gains, networks, 1e-10, 27.0)
+    return model.evaluate(devices, voltages, loop, gains, networks, 1e-10, 4e-12, 27.0)
 
 
 def test_gate_term_of_a_known_lna():
@@ -229,7 +244,7 @@ def test_gate_term_of_a_known_lna():
 
 def test_shares_sum_to_the_total():
     figures = figures_of_a_known_lna(2e-12)
-    terms = ("thermal", "flicker", "gate", "bias")
+    terms = ("thermal", "flicker", "gate", "bias", "servo")
     assert sum(figures[f"{term}_share"] for term in terms) == pytest.approx(1.0, rel=1e-12)
     assert sum(figures[f"{term}_uvrms"] ** 2 for term in terms) == pytest.approx(figures["model_uvrms"] ** 2, rel=1e-12)
     for term in terms:

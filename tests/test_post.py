@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from posta import post
+from posta import measure, post
 
 VDD = 1.8
 
@@ -228,6 +228,69 @@ def test_field_hot_short_or_missing_record_fails(folder):
 
 def test_lna_swing_missing_file_fails(folder):
     assert post.main(["post", "lna_swing"]) == 1
+
+
+def tian_columns(frequency, loop):
+    """Tian's two runs of a known loop gain, driver behind 1 kOhm into 10 kOhm."""
+    source, load = 1e3, 1e4
+    runs = [[], [], [], []]
+    for g in loop * (source + load) / load:
+        a = np.array([[1 / source, g / source, 1], [1, -1, 0], [0, 1 / load, -1]], complex)
+        for offset, excitation in ((0, [0, 1, 0]), (2, [1, 0, 0])):
+            x, _, i = np.linalg.solve(a, np.array(excitation, complex))
+            runs[offset].append(x)
+            runs[offset + 1].append(i)
+    return [np.array(run) for run in runs]
+
+
+def write_tian(path, frequency, loop):
+    columns = []
+    for vector in tian_columns(frequency, loop):
+        columns += [frequency, vector.real, vector.imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def write_stab_lna(folder, servo):
+    frequency = np.logspace(-7, 8, 151)
+    main = 1e5 / ((1 + 1j * frequency / 0.2) * (1 + 1j * frequency / 5e5))
+    for loop in ("main", "rst", "pre"):
+        write_tian(folder / f"tian_{loop}.txt", frequency, main)
+    for state, loop in servo.items():
+        write_tian(folder / f"tian_sv{state}.txt", frequency, loop(frequency))
+
+
+def integrator(dc, pole, second=1e4):
+    return lambda f: dc / ((1 + 1j * f / pole) * (1 + 1j * f / second))
+
+
+def test_stab_lna_servo_margin_and_a_loop_under_one(folder, capsys):
+    # 1e4 with a pole at 1e-4 Hz crosses one near 1 Hz with 90 degrees less
+    # atan(1/10), a loop of 0.1 never reaches one
+    write_stab_lna(folder, {"": integrator(1e4, 1e-4, 10.0), "_rst": integrator(0.1, 1.0),
+                            "_pre": integrator(0.01, 1.0)})
+    post.BENCHES["stab_lna"](folder)
+    result = figures(capsys)
+    assert result["fc_sv_hz"] == pytest.approx(0.995, rel=0.02)
+    assert result["pm_sv_deg"] == pytest.approx(90 - np.degrees(np.arctan(0.1)), abs=1.0)
+    assert result["sv_rst_peak_db"] == pytest.approx(-20.0, abs=0.05)
+    assert result["sv_pre_peak_db"] == pytest.approx(-40.0, abs=0.05)
+    assert "pm_sv_rst_deg" not in result and "pm_sv_pre_deg" not in result
+    assert result["pm_deg"] > 0
+
+
+def test_stab_lna_servo_loop_with_little_margin(folder, capsys):
+    # the second pole at the crossover leaves 45 degrees
+    write_stab_lna(folder, {"": integrator(1e4, 1e-4, 1.0), "_rst": integrator(0.1, 1.0),
+                            "_pre": integrator(0.1, 1.0)})
+    post.BENCHES["stab_lna"](folder)
+    result = figures(capsys)
+    assert 40 < result["pm_sv_deg"] < 55
+
+
+def test_stab_lna_without_the_servo_run_fails(folder):
+    write_stab_lna(folder, {"": integrator(1e4, 1e-4, 10.0), "_rst": integrator(0.1, 1.0)})
+    with pytest.raises(measure.MeasureError):
+        post.BENCHES["stab_lna"](folder)
 
 
 def test_missing_file_fails(folder, capsys):

@@ -48,6 +48,12 @@ echo "OP tail_f $&op_tail_f"
 echo "OP vrst $&op_vrst"
 echo "OP vcm $&op_vcm"
 
+* servo levels
+let op_vint    = v(xdut.xlna.vint)
+let op_lna_out = v(xdut.lna_out)
+echo "OP vint $&op_vint"
+echo "OP lna_out $&op_lna_out"
+
 * spike-band input noise
 noise v(vout) Vsrc lin 471 300 5k
 setplot noise2

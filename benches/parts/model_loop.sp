@@ -7,7 +7,7 @@
 * OTA output (x) and a noise source put in series with the OTA's inp.
 .include benches/parts/bench_parts.sp
 .include benches/parts/posta.sp
-.param tian_voltage=0 tian_current=0 inject=0 source=0 bias=0 probe_inp=0 probe_inn=0
+.param tian_voltage=0 tian_current=0 inject=0 source=0 bias=0 probe_inp=0 probe_inn=0 probe_vint=0
 
 Vdd  vdd  0 {vdd}
 Vdds vdds 0 {vdd}
@@ -33,6 +33,9 @@ Iib  0 ib_lna dc 0 ac {bias}
 Iinp 0 inp_fb dc 0 ac {probe_inp}
 Iinn 0 inn    dc 0 ac {probe_inn}
 
+* current into the servo output, where the servo's noise enters
+Ivint 0 vint  dc 0 ac {probe_vint}
+
 XBIAS ibias ib_lna ib_buf tail_s tail_f vcm vrst vdd 0 posta_bias
 XCLK  clk mode rst_lna rst_bpf rst_pre rst_bpf vrst ph1 ph1b ph2 ph2b m mb rb rbb pk pkb
 +     es esb rstg pre preb vdd 0 posta_clkgen
@@ -46,9 +49,9 @@ Ii   0 x dc 0 ac {tian_current}
 Vn   inp_fb inp dc 0 ac {inject}
 XOTA inp inn x ib_lna pre preb vdd 0 posta_lna_ota
 XFB  vin 0 inp_fb inn lna_out vcm rstg pre vdd 0 posta_lna_fb
+XSV  inn lna_out vint vcm ib_lna pre vdd 0 posta_lna_sv
 
 * well junctions of the posta_lna parent
-XDNN 0 vcm sky130_fd_pr__model__parasitic__diode_ps2dn area=11.1 perim=13.5
 XDNP 0 vcm sky130_fd_pr__model__parasitic__diode_ps2dn area=11.1 perim=13.5
 XDNV 0 0   sky130_fd_pr__model__parasitic__diode_ps2dn area=10.7 perim=13.2
 XDDN 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1058 perim=389
@@ -120,5 +123,13 @@ ac dec 20 1 10meg
 let out_inn = v(lna_out)
 let net_inp = ac6.net_inp
 wrdata loop_networks.txt net_inp out_inn
+
+* transimpedance from the servo output
+alterparam probe_inn=0
+alterparam probe_vint=1
+reset
+ac dec 20 1 10meg
+let out_sv = v(lna_out)
+wrdata loop_servo.txt out_sv
 .endc
 .end
