@@ -22,9 +22,10 @@ XMT   st   b1   vdd  vdd  sky130_fd_pr__pfet_01v8 W=1   L=4  ad=0.29 as=0.29 pd=
 * ------------------------------------------------------------------------------
 
 * Low threshold, so that the tail keeps 0.15 V with out at vcm + 0.25 V at
-* 1.62 V. The wells sit on the tail.
-XM1   d1   vcm_lna st  st   sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2   d2   out     st  st   sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1.62 V. The wells sit on the tail. W 8, L 8 for an input offset of 4 mV
+* sigma, which the servo puts at the LNA output.
+XM1   d1   vcm_lna st  st   sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2   d2   out     st  st   sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Loads of 16 units with one unit out on each side, so the output carries a
 * sixteenth of the pair current and Gm is near 28 pS. The output mirrors run
