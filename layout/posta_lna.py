@@ -537,19 +537,15 @@ FB = {
         {"kind": "n", "w": 0.42, "l": 8, "body": "vcm_lna", "well": "iso",
          "islands": [(["rstg"], ["inn", "out"]), (["rstg"], ["inp", "vcm_lna"]),
                      (["pre"], ["inn", "out"], PRESET), (["pre"], ["inp", "vcm_lna"], PRESET)]},
-        # pseudo-resistor pairs XPN, XPP, XPV
-        {"kind": "p", "w": 0.42, "l": 0.47, "body": "vcm_lna", "well": "n",
-         "islands": [(["gn", "gn"], ["inn", "gn", "out"])]},
+        # pseudo-resistor pairs XPP and XPV
         {"kind": "p", "w": 0.42, "l": 0.47, "body": "vcm_lna", "well": "n",
          "islands": [(["gp", "gp"], ["inp", "gp", "vcm_lna"])]},
         {"kind": "p", "w": 0.42, "l": 0.4, "body": "vrefel", "well": "n",
          "islands": [(["gv", "gv"], ["vin", "gv", "vrefel"])]},
-        # pseudo-resistor nfet chains XNN and XNP, too long for the column
-        # beside the array, so their isolated p-well sits above it
+        # pseudo-resistor nfet chain XNP, too long for the column beside the
+        # array, so its isolated p-well sits above it
         {"kind": "n", "w": 0.42, "l": 16, "body": "vcm_lna", "well": "iso", "over_array": True,
-         "islands": [(["mn"], ["inn", "na"], CHAIN_END), (["mn"], ["na", "mn"]),
-                     (["mn"], ["out", "nb"], CHAIN_END), (["mn"], ["nb", "mn"]),
-                     (["mp"], ["inp", "pa"], CHAIN_END), (["mp"], ["pa", "mp"]),
+         "islands": [(["mp"], ["inp", "pa"], CHAIN_END), (["mp"], ["pa", "mp"]),
                      (["mp"], ["vcm_lna", "pb"], CHAIN_END), (["mp"], ["pb", "mp"])]},
     ],
 }
