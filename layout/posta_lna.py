@@ -1,5 +1,5 @@
 # ==============================================================================
-#  posta_lna.py    Drawn LNA core, OTA and feedback network
+#  posta_lna.py    Drawn LNA core, OTA, feedback network and servo
 # ==============================================================================
 
 import argparse
@@ -389,9 +389,9 @@ class Stack:
         self.top = 0.0
         self.buses = []
 
-    def row(self, kind, w, l, islands, body, below, above, well=None):
+    def row(self, kind, w, l, islands, body, below, above, well=None, x0=0.0):
         y0 = self.top + GAP + below_extent(len(below))
-        row = Row(self.cv, 0.0, y0, kind, w, l, islands, body, well, below, above)
+        row = Row(self.cv, x0, y0, kind, w, l, islands, body, well, below, above)
         self.buses += row_buses(row)
         self.top = row.top
         return row
@@ -749,6 +749,159 @@ def draw_fb(params):
 
 
 # ------------------------------------------------------------------------------
+#  posta_lna_sv
+# ------------------------------------------------------------------------------
+
+SV = {
+    "mirror": {"kind": "n", "w": 2, "l": 8},
+    "sink":   {"kind": "n", "w": 1, "l": 4},
+    "source": {"kind": "p", "w": 1, "l": 4},
+    "output": {"kind": "p", "w": 2, "l": 8},
+    "pair":   {"kind": "plvt", "w": 2, "l": 4},
+    "return": {"kind": "p", "w": 0.42, "l": 0.65},
+    "bias":   {"w": 5, "l": 20},
+    "preset": {"w": 0.42, "l": 1},
+    "cint": 100,
+    "csv":    {"unit": 8.5, "count": 4, "pitch": 11.0},
+}
+
+
+def unit_island(units, source, nets, start=None, end=None):
+    """Two-finger units on shared source strips, as one island.
+
+    nets maps a unit letter to its (gate, drain). start and end are each
+    "dummy", a finger shorted to the source, or a single finger given as
+    (gate, drain), whose drain strip then ends the island.
+    """
+    gates, strips = [], [source]
+    for unit in units:
+        gate, drain = nets[unit]
+        gates += [gate, gate]
+        strips += [drain, source]
+    if start == "dummy":
+        gates, strips = [source] + gates, [source] + strips
+    elif start:
+        gates, strips = [start[0]] + gates, [start[1]] + strips
+    if end == "dummy":
+        gates, strips = gates + [source], strips + [source]
+    elif end:
+        gates, strips = gates + [end[0]], strips + [end[1]]
+    return gates, strips
+
+
+def row_span(islands, l):
+    """Width of a row of islands with its tap ring."""
+    width = 2 * (STRIP + TAP_GAP) + (len(islands) - 1) * ISLAND_GAP
+    for island in islands:
+        own = island[2] if len(island) > 2 else {}
+        width += len(island[0]) * (own.get("l", l) + STRIP) + STRIP
+    return width
+
+
+def sv_row(stack, spec, islands, body, well=None, x0=0.0):
+    below = unique([body] + [net for island in islands for net in island[1]])
+    above = unique(net for island in islands for net in island[0])
+    return stack.row(spec["kind"], spec["w"], spec["l"], islands, body, below, above,
+                     well, x0)
+
+
+def cap_tab(cv, net_layer, x0, x1, y_bus, y_plate, buses, net, x_end):
+    """Plate tab down to a band bus: met3 straight onto via2, met4 through a met3 pad."""
+    if net_layer == "m3":
+        cv.rect("m3", x0, y_bus - 0.4, x1, y_plate)
+        cv.via("via2", x0, y_bus - 0.4, x1, y_bus + 0.4)
+    else:
+        cv.rect("m4", x0, y_bus - 0.4, x1, y_plate)
+        cv.stack("m2", "m4", x0, y_bus - 0.4, x1, y_bus + 0.4)
+    buses.append((net, y_bus, 0.0, x_end))
+
+
+def draw_sv(params):
+    cv = Canvas("posta_lna_sv")
+    stack = Stack(cv)
+
+    # band below the rows for the capacitor plates
+    band = {"vss": 0.5, "vint": 1.4, "inn": 2.3}
+    stack.top = 3.0
+
+    # return pair XRP1/XRP2, one island inn, vint, inn in its vcm_lna well
+    sv_row(stack, params["return"], [(["vint", "inn"], ["inn", "vint", "inn"])],
+           "vcm_lna", well=True)
+
+    # divider sinks XBN0 (50 units) with XBN1 at an island end, preset XSP
+    sink = params["sink"]
+    nets = {"U": ("b0", "b0")}
+    sv_row(stack, sink, [unit_island("U" * 6, "vss", nets, "dummy", ("b0", "b1")),
+                         unit_island("U" * 6, "vss", nets, None, "dummy"),
+                         (["pre"], ["vint", "vcm_lna"], params["preset"])], "vss")
+    sv_row(stack, sink, [unit_island("U" * 13, "vss", nets, "dummy", "dummy")], "vss")
+
+    # load mirrors XN1 (A) and XN2 (B) in 2D common centroid, outputs in the middle
+    mirror = params["mirror"]
+    nets = {"A": ("d1", "d1"), "B": ("d2", "d2")}
+    rows = [[unit_island("ABABAB", "vss", nets, "dummy", "dummy")],
+            [unit_island("AB", "vss", nets, "dummy", ("d1", "d3")),
+             unit_island("BA", "vss", nets, ("d2", "vint"), "dummy")],
+            [unit_island("BABABA", "vss", nets, "dummy", "dummy")]]
+    widest = max(row_span(islands, mirror["l"]) for islands in rows)
+    for islands in rows:
+        x0 = round((widest - row_span(islands, mirror["l"])) / 2, 2)
+        sv_row(stack, mirror, islands, "vss", x0=x0)
+
+    # input pair XM1 (vcm_lna) and XM2 (out) ABBA on the tail well, dummies on d1
+    sv_row(stack, params["pair"],
+           [(["d1", "vcm_lna", "out", "out", "vcm_lna", "d1"],
+             ["d1", "d1", "st", "d2", "st", "d1", "d1"])], "st", well=True)
+
+    # output mirror XP3/XP4 between dummies, divider top XBP0
+    dummy = (["vdd"], ["vdd", "vdd"])
+    sv_row(stack, params["output"],
+           [dummy, (["d3", "d3"], ["d3", "vdd", "vint"]), dummy,
+            (["ib"], ["vdd", "b0"], params["bias"])], "vdd", well=True)
+
+    # divider sources XBP1 (64 units) with the tail XMT at an island end
+    source = params["source"]
+    nets = {"U": ("b1", "b1")}
+    sv_row(stack, source, [unit_island("U" * 5, "vdd", nets, "dummy", ("b1", "st")),
+                           unit_island("U" * 5, "vdd", nets, None, "dummy")], "vdd", well=True)
+    for _ in range(2):
+        sv_row(stack, source, [unit_island("U" * 11, "vdd", nets, "dummy", "dummy")], "vdd",
+               well=True)
+
+    # Cint over the rows, Csv in a column beside it
+    buses = []
+    size = params["cint"]
+    csv = params["csv"]
+    unit = csv["unit"]
+    cx, cy = 3.0, 4.5
+    sx = cx + size + 2.5
+    right = max([x for _, _, _, x in stack.buses] + [sx + unit + 0.2])
+    mim(cv, cx, cy, size)
+    cap_tab(cv, "m3", cx + 1.0, cx + 4.0, band["vss"], cy, buses, "vss", right)
+    cap_tab(cv, "m4", cx + 6.0, cx + 9.0, band["vint"], cy + 1.0, buses, "vint", right)
+
+    y_last = cy + (csv["count"] - 1) * csv["pitch"]
+    for k in range(csv["count"]):
+        mim(cv, sx, cy + k * csv["pitch"], unit)
+    cv.rect("m3", sx - 0.2, cy - 0.2, sx + unit + 0.2, y_last + unit + 0.2)
+    cv.rect("m4", sx + 0.195, cy + 0.195, sx + unit - 0.195, y_last + unit - 0.195)
+    cap_tab(cv, "m3", sx + 0.5, sx + 3.0, band["vint"], cy, buses, "vint", right)
+    cap_tab(cv, "m4", sx + 5.0, sx + 8.0, band["inn"], cy + 1.0, buses, "inn", right)
+
+    # band buses first, so vss, vint and inn get the trunks nearest the rows
+    buses = unique(buses) + stack.buses
+    trunks = route(cv, buses, -0.5)
+    for net in ["inn", "out", "vint", "vcm_lna", "ib", "pre", "vdd", "vss"]:
+        ys = [y for n, y, _, _ in buses if n == net]
+        if net in trunks:
+            cv.label("m3", net, trunks[net], (min(ys) + max(ys)) / 2)
+        else:
+            x_start = next(x for n, _, x, _ in buses if n == net)
+            cv.label("m2", net, x_start + 0.3, ys[0])
+    return cv
+
+
+# ------------------------------------------------------------------------------
 #  Main
 # ------------------------------------------------------------------------------
 
@@ -765,6 +918,7 @@ def main():
     os.makedirs(args.out, exist_ok=True)
     write(draw_ota(OTA), os.path.join(args.out, "posta_lna_ota.gds"))
     write(draw_fb(FB), os.path.join(args.out, "posta_lna_fb.gds"))
+    write(draw_sv(SV), os.path.join(args.out, "posta_lna_sv.gds"))
 
 
 if __name__ == "__main__":
