@@ -759,7 +759,7 @@ SV = {
     "output": {"kind": "p", "w": 2, "l": 8},
     "pair":   {"kind": "plvt", "w": 2, "l": 4},
     "return": {"kind": "p", "w": 0.42, "l": 0.65},
-    "bias":   {"w": 5, "l": 20},
+    "bias":   {"w": 2.5, "l": 20},
     "preset": {"w": 0.42, "l": 1},
     "cint": 100,
     "csv":    {"unit": 8.5, "count": 4, "pitch": 11.0},
@@ -854,10 +854,12 @@ def draw_sv(params):
              ["d1", "d1", "st", "d2", "st", "d1", "d1"])], "st", well=True)
 
     # output mirror XP3/XP4 between dummies, divider top XBP0
+    # XBP0 copies the OTA's bias diode XMB, so it is drawn in that diode's
+    # 2.5 um fingers. One 5 um finger copied it 30% low after extraction.
     dummy = (["vdd"], ["vdd", "vdd"])
     sv_row(stack, params["output"],
            [dummy, (["d3", "d3"], ["d3", "vdd", "vint"]), dummy,
-            (["ib"], ["vdd", "b0"], params["bias"])], "vdd", well=True)
+            (["ib", "ib"], ["vdd", "b0", "vdd"], params["bias"])], "vdd", well=True)
 
     # divider sources XBP1 (64 units) with the tail XMT at an island end
     source = params["source"]
