@@ -93,7 +93,8 @@ tone-limit: layout
 # datasheet tables, README results and plots from the last sign-off run
 datasheet:
 	$(PYTHON) -m posta.plots --spec build/signoff/posta/spec --out doc/plots
-	$(PYTHON) layout/render.py --out doc/plots/lna_layout.png build/layout/posta_lna_ota.gds build/layout/posta_lna_fb.gds
+	$(PYTHON) layout/render.py --out doc/plots/lna_layout.png build/layout/posta_lna_ota.gds build/layout/posta_lna_fb.gds \
+	    build/layout/posta_lna_sv.gds
 	$(PYTHON) -m posta.datasheet --revision $$(git describe --always --dirty)
 
 clean:

@@ -1,5 +1,5 @@
 # ==============================================================================
-#  render.py    PNG of the drawn LNA core, both leaves
+#  render.py    PNG of the drawn LNA core, every leaf
 # ==============================================================================
 
 import argparse
@@ -23,7 +23,7 @@ def main():
     parser.add_argument("gds", nargs="+")
     args = parser.parse_args()
 
-    # both leaves side by side in one view
+    # leaves side by side in one view
     layout = db.Layout()
     top = layout.create_cell("posta_lna")
     x = 0

@@ -31,18 +31,22 @@ temperature. In the field range that resistor is gated off and the pseudo-resist
 band stage's OTA drives its output through mirrors alone, and the buffer has complementary input
 pairs, so both swing ±0.5 V about vcm at 1.62 V, which a 500 µV spike at 60 dB needs.
 
-The LNA core is drawn. `layout/posta_lna.py` (gdstk) draws posta_lna_ota and posta_lna_fb with its
-own device drawings and hand-placed wiring: the input pair as 2 × 12 two-finger units per side in a
-common-centroid ABBA pattern with dummies at both ends, the mirror and its degeneration resistors
-matched the same way, Cin and Cf of both inputs as 8.5 µm MIM units interleaved about the centre
-inside a ring of dummies, and the switches and nfet pseudo-resistors in isolated p-wells over deep
-n-well. The degeneration resistors are drawn as 0.5 µm wide res_high_po segments, because Magic
-extracts a 0.35 µm one as the behavioural res_high_po_0p35, which makes no noise. At 0.5 µm it
-extracts as res_high_po with its width, and a .noise run of one extracted segment gave 19.9 nV/√Hz,
-exactly √(4kTR). `signoff/posta_lna.toml` judges DRC (the kit's KLayout deck and Magic), LVS and
-extraction of both leaves and the LNA's spike-band noise on the extracted core.
+The LNA core is drawn. `layout/posta_lna.py` (gdstk) draws posta_lna_ota, posta_lna_fb and the
+servo posta_lna_sv with its own device drawings and hand-placed wiring: the OTA's input pair as
+2 × 12 two-finger units per side in a common-centroid ABBA pattern with dummies at both ends, the
+mirror and its degeneration resistors matched the same way, Cin and Cf of both inputs as 8.5 µm MIM units
+interleaved about the centre inside a ring of dummies, and the switches and the nfet pseudo-resistor
+of inp in isolated p-wells over deep n-well. In the servo the pair is an ABBA row of single fingers,
+the two 16-unit load mirrors and their output units share one common centroid over three rows, and
+the 100 µm integrating capacitor lies over the devices with the four Csv units beside it. The return
+pair XRP1/XRP2 shares one vint diffusion in an n-well on vcm_lna. The degeneration resistors are drawn
+as 0.5 µm wide res_high_po segments, because Magic extracts a 0.35 µm one as the behavioural
+res_high_po_0p35, which makes no noise. At 0.5 µm it extracts as res_high_po with its width, and a
+.noise run of one extracted segment gave 19.9 nV/√Hz, exactly √(4kTR). `signoff/posta_lna.toml`
+judges DRC (the kit's KLayout deck and Magic), LVS and extraction of the three leaves and the LNA's
+spike-band noise on the extracted core.
 
-![The drawn LNA core, posta_lna_ota (left) and posta_lna_fb (right)](doc/plots/lna_layout.png)
+![The drawn LNA core, posta_lna_ota (left), posta_lna_fb (middle) and posta_lna_sv (right)](doc/plots/lna_layout.png)
 
 ## 2. Results
 
