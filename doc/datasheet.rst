@@ -261,3 +261,16 @@ LNA leaves extracted and the other blocks from their schematics.
 .. image:: plots/modes.png
 
 .. image:: plots/lna_layout.png
+
+The last figure is the drawn LNA core from ``make layout`` on revision b680ece, with posta_lna_ota
+on the left, posta_lna_fb in the middle and posta_lna_sv on the right. The table gives the bounding
+box of each drawn leaf. The areas are the area_um2 figures of ``signoff run signoff/posta_lna.toml``.
+
+=============  =========  =========  ============
+Leaf           Width      Height     Area
+=============  =========  =========  ============
+posta_lna_ota  157.3 µm   362.3 µm   57002 µm²
+posta_lna_fb   285.4 µm   173.2 µm   49423 µm²
+posta_lna_sv   142.0 µm   122.7 µm   17421 µm²
+Core                                 123846 µm²
+=============  =========  =========  ============

@@ -279,6 +279,15 @@ samples past 25 mV. The 70 °C crossings are in doc/crossings.rst, Section 4.6. 
 pseudo-resistors' rectification when hot, which no change of the element has removed (1.13 and
 1.14), and these misses are listed in signoff/pending.
 
+1.17 Servo divider copied low after extraction
+----------------------------------------------
+The first drawing of posta_lna_sv (revision 23b99e9) had the divider top XBP0 as one 5 µm finger.
+XBP0 copies the OTA's bias diode XMB, which is drawn as two 2.5 µm fingers, and the narrower fingers
+have a lower threshold. With the extracted leaves the whole servo bias ran about 30% low at tt (b0
+at 399.5 mV against 411.9 mV with the schematic leaves, st 24 mV lower), and f_low_field read
+0.646 Hz against 0.903 Hz (ac_field at tt). XBP0 is now drawn as two 2.5 µm fingers of L 20 µm
+(revision b680ece), and f_low_field reads 0.880 Hz with the extracted leaves.
+
 2. Band-setting stage
 =====================
 
