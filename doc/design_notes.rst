@@ -372,6 +372,15 @@ at sf and 70 °C (W 0.84 µm, L 0.8 µm railed the output at sf_hot_rclow), and 
 in the same place conduct far too much when hot (f_high_field near 3 Hz, the response one large
 peak).
 
+1.23 Servo divider copied low after extraction
+----------------------------------------------
+The first drawing of posta_lna_sv (revision 23b99e9) had the divider top XBP0 as one 5 µm finger.
+XBP0 copies the OTA's bias diode XMB, which is drawn as two 2.5 µm fingers, and the narrower fingers
+have a lower threshold. With the extracted leaves the whole servo bias ran about 30% low at tt (b0
+at 399.5 mV against 411.9 mV with the schematic leaves, st 24 mV lower), and f_low_field read
+0.646 Hz against 0.903 Hz (ac_field at tt). XBP0 is now drawn as two 2.5 µm fingers of L 20 µm
+(revision b680ece), and f_low_field reads 0.880 Hz with the extracted leaves.
+
 2. Band-setting stage
 =====================
 
