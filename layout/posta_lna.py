@@ -757,7 +757,7 @@ SV = {
     "sink":   {"kind": "n", "w": 1, "l": 4},
     "source": {"kind": "p", "w": 1, "l": 4},
     "output": {"kind": "p", "w": 2, "l": 8},
-    "pair":   {"kind": "plvt", "w": 2, "l": 4},
+    "pair":   {"kind": "plvt", "w": 4, "l": 8},
     "return": {"kind": "p", "w": 0.42, "l": 0.65},
     "bias":   {"w": 2.5, "l": 20},
     "preset": {"w": 0.42, "l": 1},
