@@ -12,12 +12,13 @@ band is about 3.5 µVrms. The channel runs from 1.62 V to 1.98 V over 0 °C to 7
 bias current, mid-rail reference and sampling clock from the chip.
 
 The signal path has three stages. A low-noise amplifier (LNA) of 40 dB is a PMOS-pair two-stage
-Miller OTA in capacitive feedback (Cin 16.3 pF, Cf 0.15 pF) with pseudo-resistors across Cf. A
+Miller OTA in capacitive feedback (Cin 16.3 pF, Cf 0.15 pF), whose field-range highpass is set by
+a DC servo around it. A
 band-setting stage adds 20 dB in the spike range, where a switched-capacitor resistor clocked by the
 sampling clock sets the highpass, or 0 dB in the field range. A two-stage buffer with complementary
 inputs drives the sampling capacitor. A controller sequences the resets at power-up and at every
 change of range. The LNA core is drawn, and every figure of the channel below is simulated with the
-LNA's two leaves extracted from that layout.
+LNA's three leaves extracted from that layout.
 
 2. Block diagram
 ================

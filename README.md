@@ -18,16 +18,20 @@ clock come from the chip.
 
 The LNA is a PMOS-pair two-stage Miller OTA in capacitive feedback (Cin 16.3 pF, Cf 0.15 pF) and
 a weak reset switch of about 1 GΩ. Its low-threshold pair rests at the mid-rail reference vcm, which
-leaves the output ±0.5 V of room at 1.62 V. Across each Cf a balanced pfet pseudo-resistor sits beside
-a balanced nfet chain in an isolated p-well. The pfet leaks most at the fs process and the nfet at
-sf, so the field-range corner stays below 2 Hz over the skewed processes too. After power-up a preset
-auto-zeroes the OTA through strong switches (inn to the output, inp to vcm) with a loop compensation
-of its own, and the weak reset then settles the switches' charge. The pair and mirror are sized in
+leaves the output ±0.5 V of room at 1.62 V. Nothing but Cf and the switches sits across Cf. A DC
+servo (posta_lna_sv) compares the LNA output with vcm_lna in a weak-inversion pair of 31 pA whose
+16-to-1 mirrors give 28 pS, integrates into 20 pF and returns to inn through Csv (four units of Cf)
+and, for DC, through two diode-connected pfets in antiparallel that carry only the leakage of inn.
+It sets the field-range corner, (Csv/Cf)·Gm/(2π·Cint), 0.4 Hz to 1.2 Hz over process and
+temperature, and since the return element sees only millivolts the field swing is no longer
+rectified. After power-up a preset auto-zeroes the OTA through strong switches (inn to the output,
+inp to vcm) with a loop compensation of its own and ties the servo's integrator to vcm, and the
+weak reset then settles the switches' charge. The pair and mirror are sized in
 closed form from the noise integrals of Kim and Kim (Noise Performance Design of CMOS Preamplifier
 for the Active Semiconductor Neural Probe, Sections II-B and II-C), with the device tables that
 `posta/tables.py` sweeps from the kit. The spike-range highpass is a switched-capacitor resistor
 clocked by the sampling clock, so its corner is fs·Cs/(2π·Cf2) and holds across process and
-temperature. In the field range that resistor is gated off and the pseudo-resistors set the corner. The
+temperature. In the field range that resistor is gated off and the servo sets the corner. The
 band stage's OTA drives its output through mirrors alone, and the buffer has complementary input
 pairs, so both swing ±0.5 V about vcm at 1.62 V, which a 500 µV spike at 60 dB needs.
 
