@@ -6,8 +6,8 @@ Vi   x bpf_out dc 0 ac {inject_voltage}
 Ii   0 x dc 0 ac {1-inject_voltage}
 XLNA vin 0 lna_out vcm ib_lna rstg pre preb vdd 0 posta_lna
 XOTA vcm sn x tail_s tail_f es esb vdd 0 posta_bpf_ota
-XFB  lna_out vcm sn bpf_out vcm ph1 ph1b ph2 ph2b m mb rb rbb pk pkb vdd 0 posta_bpf_fb
-XBUF bpf_out vout ib_buf vdd 0 posta_buf
+XFB  lna_out vcm sn bpf_out lowpass vcm ph1 ph1b ph2 ph2b m mb rb rbb pk pkb vdd 0 posta_bpf_fb
+XBUF lowpass vout ib_buf vdd 0 posta_buf
 
 .control
 set num_threads=1

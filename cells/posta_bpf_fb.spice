@@ -2,7 +2,7 @@
 *  posta_bpf_fb.spice    Band-stage capacitor network and switches
 * ==============================================================================
 
-.subckt posta_bpf_fb in vcm_lna sn out vcm ph1 ph1b ph2 ph2b m mb rb rbb pk pkb vdd vss
+.subckt posta_bpf_fb in vcm_lna sn out lowpass vcm ph1 ph1b ph2 ph2b m mb rb rbb pk pkb vdd vss
 
 * ------------------------------------------------------------------------------
 *  Input plate
@@ -61,16 +61,44 @@ XM4   fo  m    out     vdd sky130_fd_pr__pfet_01v8      W=1    L=0.15 ad=0.29 as
 XM5   fo  m    vcm     vss sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-*  Field-range load
+*  Field-range load and lowpass
 * ------------------------------------------------------------------------------
 
-* 10 pF, sets the field pole with the field pair gm
-XC22  lt  vss sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
-XC23  lt  vss sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
+* The field pole is set by the field pair gm into 1.3 pF on out and 4 pF
+* behind 74 MOhm, which both count below the RC's 540 Hz. The buffer takes
+* the RC node, so the feedthrough of Cin2 and Cf2 into out is filtered
+* ahead of the sampler instead of flattening near 28 dB from 1 kHz.
+XC22  lt  vss sky130_fd_pr__cap_mim_m3_1 W=25    L=25
 
 XM6   lt  mb   out     vss sky130_fd_pr__nfet_01v8_lvt  W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7   lt  m    out     vdd sky130_fd_pr__pfet_01v8      W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8   lt  m    vcm     vss sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* eight 9.2 MOhm segments of 2 kOhm/sq poly, the densest resistor of the kit
+XR1   ra  r1  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
+XR2   r1  r2  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
+XR3   r2  r3  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
+XR4   r3  r4  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
+XR5   r4  r5  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
+XR6   r5  r6  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
+XR7   r6  r7  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
+XR8   r7  lf  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
+
+* 4 pF, RC pole near 540 Hz
+XC23  lf  vss sky130_fd_pr__cap_mim_m3_1 W=44.7  L=44.7
+
+* The RC is opened at both ends and parked on vcm in the spike range. Left on
+* the bypassed output, the poly's 0.3 pF to substrate behind its own resistance
+* took 16% off the spike upper corner at ss_hot.
+XM17  ra  mb   out     vss sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM18  ra  m    out     vdd sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM19  lf  mb   lowpass vss sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM20  lf  m    lowpass vdd sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM21  lf  m    vcm     vss sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* spike-range bypass, minimum size since it drives the buffer gate alone
+XM22  lowpass m  out   vss sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM23  lowpass mb out   vdd sky130_fd_pr__pfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 *  SC resistor
@@ -116,6 +144,9 @@ Cw_ip  ip  vss 1.2p
 Cw_fo  fo  vss 1.08p
 Cw_ft  ft  vss 3f
 Cw_lt  lt  vss 3f
+Cw_ra  ra  vss 2f
+Cw_lf  lf  vss 3f
+Cw_lp  lowpass vss 2f
 Cw_sc  sc  vss 2f
 Cw_sd  sd  vss 1f
 Cw_rm  rm  vss 1f
