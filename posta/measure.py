@@ -188,6 +188,23 @@ def upper_corner(frequencies, gains_db, drop=3.0):
     return _corner(frequencies, gains_db, drop, +1)
 
 
+def gain_at(frequencies, gains_db, frequency):
+    """Gain at one frequency, interpolated on a log axis. The sweep must
+    reach the frequency, since an interpolation past its end would return
+    the last point's gain."""
+    frequencies = np.asarray(frequencies, float)
+    gains_db = np.asarray(gains_db, float)
+    if frequencies.size < 2 or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("frequencies not increasing")
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasureError(f"sweep from {frequencies[0]:g} Hz to {frequencies[-1]:g} Hz "
+                           f"misses {frequency:g} Hz")
+    gain = float(np.interp(np.log10(frequency), np.log10(frequencies), gains_db))
+    if not np.isfinite(gain):
+        raise MeasureError(f"no finite gain at {frequency:g} Hz")
+    return gain
+
+
 # ------------------------------------------------------------------------------
 #  Loop gain
 # ------------------------------------------------------------------------------

@@ -13,6 +13,7 @@ from posta import measure
 HOLD_DELAY = 10e-6
 TONE_HZ = 1e3
 FIELD_HZ = 40.0
+STOP_HZ = (5e3, 10e3)
 MULTITONE_HZ = np.arange(100.0, 3001.0, 100.0)
 
 # Controller pins as the bench writes them, and the cycles between its
@@ -98,9 +99,15 @@ def valid_rise(time, valid, after=0.0):
 def ac_field(folder):
     frequency, (out,) = measure.read_wrdata(folder / "ac.txt", 1)
     gains = 20 * np.log10(np.abs(out))
-    emit("gain_db", np.interp(np.log10(10.0), np.log10(frequency), gains))
+    emit("gain_db", measure.gain_at(frequency, gains, 10.0))
     emit("f_low_hz", measure.lower_corner(frequency, gains))
     emit("f_high_hz", measure.upper_corner(frequency, gains))
+
+    # stopband ahead of the 20 kHz sampler
+    stop = [measure.gain_at(frequency, gains, point) for point in STOP_HZ]
+    emit("gain_5k_db", stop[0])
+    emit("gain_10k_db", stop[1])
+    emit("gain_stop_db", max(stop))
 
 
 def ac_spike(folder):

@@ -141,6 +141,20 @@ def test_corners_need_a_fall():
         measure.lower_corner(frequencies, np.zeros(21))
 
 
+def test_gain_at_between_sweep_points():
+    frequencies = np.logspace(0, 5, 101)
+    gains = -10 * np.log10(1 + (frequencies / 1e3) ** 2)
+    assert measure.gain_at(frequencies, gains, 5e3) == pytest.approx(-14.15, abs=0.02)
+    assert measure.gain_at(frequencies, gains, 1e4) == pytest.approx(-20.04, abs=0.02)
+
+
+@pytest.mark.parametrize("start, stop, frequency", [(1, 8e3, 1e4), (20, 1e5, 10)])
+def test_gain_at_outside_the_sweep_fails(start, stop, frequency):
+    frequencies = np.logspace(np.log10(start), np.log10(stop), 41)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_at(frequencies, np.zeros(41), frequency)
+
+
 def test_multitone_gains():
     frequencies = np.arange(100, 3001, 100.0)
     amplitudes = np.full(frequencies.size, 20e-6)

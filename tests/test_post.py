@@ -230,6 +230,55 @@ def test_lna_swing_missing_file_fails(folder):
     assert post.main(["post", "lna_swing"]) == 1
 
 
+def field_ac(frequency, peak=None):
+    """40 dB from 0.5 Hz to 150 Hz and a second pole at 600 Hz, with a
+    resonance at 10 kHz of the given height in dB if any."""
+    s = 1j * frequency
+    band = 100 * (s / 0.5) / (1 + s / 0.5) / ((1 + s / 150) * (1 + s / 600))
+    if peak is None:
+        return band
+    ratio = frequency / 10e3
+    return band + 10 ** (peak / 20) * (1j * ratio / 5) / (1 - ratio ** 2 + 1j * ratio / 5)
+
+
+def write_ac(folder, frequency, response):
+    np.savetxt(folder / "ac.txt", np.column_stack([frequency, response.real, response.imag]))
+
+
+def test_ac_field_stopband_falling(folder, capsys):
+    frequency = np.logspace(-3, 5, 401)
+    write_ac(folder, frequency, field_ac(frequency))
+    assert post.main(["post", "ac_field"]) == 0
+    result = figures(capsys)
+    assert result["gain_db"] == pytest.approx(40.0, abs=0.05)
+    assert result["f_high_hz"] == pytest.approx(144.0, rel=0.03)
+    assert result["gain_5k_db"] == pytest.approx(-8.96, abs=0.05)
+    assert result["gain_10k_db"] == pytest.approx(-20.92, abs=0.05)
+    assert result["gain_stop_db"] == result["gain_5k_db"]
+
+
+def test_ac_field_stopband_rising_to_a_resonance(folder, capsys):
+    frequency = np.logspace(-3, 5, 401)
+    write_ac(folder, frequency, field_ac(frequency, peak=6))
+    expected = [20 * np.log10(abs(field_ac(np.array(point), peak=6))) for point in (5e3, 10e3)]
+    assert expected[1] > expected[0] + 3
+    assert post.main(["post", "ac_field"]) == 0
+    result = figures(capsys)
+    assert result["gain_5k_db"] == pytest.approx(expected[0], abs=0.05)
+    assert result["gain_10k_db"] == pytest.approx(expected[1], abs=0.05)
+    assert result["gain_stop_db"] == result["gain_10k_db"]
+
+
+def test_ac_field_sweep_short_of_10k_fails(folder, capsys):
+    frequency = np.logspace(-3, np.log10(8e3), 361)
+    write_ac(folder, frequency, field_ac(frequency))
+    assert post.main(["post", "ac_field"]) == 1
+
+
+def test_ac_field_missing_sweep_fails(folder):
+    assert post.main(["post", "ac_field"]) == 1
+
+
 def test_missing_file_fails(folder, capsys):
     assert post.main(["post", "tone_spike"]) == 1
 
