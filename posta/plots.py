@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -48,14 +49,29 @@ def spike_response(spec, out):
     finish(figure, axis, f"Spike range at tt ({SOURCE})", out / "spike_response.png")
 
 
-def field_response(spec, out):
+def stop_limit(config):
+    """Limit of the field stopband row in a sign-off configuration."""
+    with open(config, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    for row in rows:
+        if row.get("figure") == "ac_field.gain_stop_db" and "max" in row:
+            return row["max"]
+    raise ValueError(f"{config} has no limit on ac_field.gain_stop_db")
+
+
+def field_response(spec, out, config="signoff/posta.toml"):
     frequency, (gain,) = measure.read_wrdata(spec / "ac_field" / "tt" / "ac.txt", 1)
+    limit = stop_limit(config)
     keep = frequency >= 0.1
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=90)
-    axis.semilogx(frequency[keep], 20 * np.log10(np.abs(gain[keep])))
+    axis.semilogx(frequency[keep], 20 * np.log10(np.abs(gain[keep])), label="AC, clock held")
+    points = " and ".join(f"{point / 1e3:g} kHz" for point in post.STOP_HZ)
+    axis.semilogx(post.STOP_HZ, [limit] * len(post.STOP_HZ), "v-", color="tab:red", markersize=6,
+                  label=f"stopband limit, {limit:g} dB at {points}")
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Gain from tissue (dB)")
-    axis.set_ylim(0, 45)
+    axis.set_ylim(-20, 45)
+    axis.legend(fontsize=8, loc="lower left")
     finish(figure, axis, f"Field range at tt ({SOURCE})", out / "field_response.png")
 
 
@@ -85,12 +101,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--spec", default="build/signoff/posta/spec")
     parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--config", default="signoff/posta.toml")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     spec = Path(args.spec)
-    for plot in (spike_response, field_response, noise_density, modes):
+    for plot in (spike_response, noise_density, modes):
         plot(spec, out)
+    field_response(spec, out, args.config)
     return 0
 
 
