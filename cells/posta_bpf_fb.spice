@@ -74,15 +74,11 @@ XM6   lt  mb   out     vss sky130_fd_pr__nfet_01v8_lvt  W=2    L=0.15 ad=0.58 as
 XM7   lt  m    out     vdd sky130_fd_pr__pfet_01v8      W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8   lt  m    vcm     vss sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* eight 9.2 MOhm segments of 2 kOhm/sq poly, the densest resistor of the kit
-XR1   ra  r1  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
-XR2   r1  r2  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
-XR3   r2  r3  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
-XR4   r3  r4  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
-XR5   r4  r5  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
-XR6   r5  r6  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
-XR7   r6  r7  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
-XR8   r7  lf  vss sky130_fd_pr__res_xhigh_po W=0.35 L=1246
+* 74 MOhm of 2 kOhm/sq poly, the densest resistor of the kit. It is one
+* device, because the nodes between series segments are held by the kit's
+* behavioural body alone, and with eight segments 11 of 30 mismatch samples
+* of ac_field stopped on an overflow in its voltage coefficient.
+XR1   ra  lf  vss sky130_fd_pr__res_xhigh_po W=0.35 L=9968
 
 * 4 pF, RC pole near 540 Hz
 XC23  lf  vss sky130_fd_pr__cap_mim_m3_1 W=44.7  L=44.7
