@@ -175,9 +175,20 @@ The bridges draw no supply current, so the power row leaves the controller out. 
 Liberty data at tt the controller takes about 0.02 µW. Its routed cells at transistor level are
 judged by the power-up row at tt and ss_cold.
 
-In the field range the response flattens near 28 dB above 1 kHz, where the band stage's capacitive
-feedthrough into its load takes over from its gm-C pole. No row covers that region, and the sampler
-must not rely on the field range to reject it.
+In the field range the band stage's capacitive feedthrough would hold the gain near 28 dB above
+1 kHz. A lowpass of 74 MΩ and 4 pF between the band stage and the buffer filters it, and the row
+field_stop holds the gain from the tissue at 5 kHz and at 10 kHz to 20 dB or less. The table gives
+ac_field on revision b09d3d2 with the LNA leaves extracted, ahead of the next sign-off run.
+
+=========  =============  ==============  =============
+Corner     Gain, 5 kHz    Gain, 10 kHz    f_high_field
+=========  =============  ==============  =============
+tt         13.28 dB       6.59 dB         156.8 Hz
+ss_cold    11.06 dB       4.28 dB         131.7 Hz
+ss_hot     10.94 dB       4.04 dB         143.1 Hz
+ff_hot     15.56 dB       8.97 dB         204.4 Hz
+ff_cold    15.68 dB       9.17 dB         172.9 Hz
+=========  =============  ==============  =============
 
 6. Noise model against the transistors
 ======================================
@@ -250,7 +261,8 @@ the swing at 70 °C. The largest tone tried in the field range was 6 mV peak.
 =========
 
 The curves come from the tt runs of the sign-off run of Section 5, drawn by ``posta.plots``, with the
-LNA leaves extracted and the other blocks from their schematics.
+LNA leaves extracted and the other blocks from their schematics. The field-range curve comes from
+ac_field at tt on revision b09d3d2, with the field lowpass and its stopband limit.
 
 .. image:: plots/spike_response.png
 

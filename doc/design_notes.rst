@@ -335,6 +335,125 @@ with the well on pm by 0.2 mV and 0.1 mV. The row field_swing_hot moved from 0.9
 ff_hot and from 0.57% to 0.76% at ss_hot. At ss_hot the LNA output itself reads 0.73%, and the
 former wells' drift had cancelled part of the LNA's own drift in the fit.
 
+2.8 Field range flat near 28 dB above 1 kHz
+--------------------------------------------
+In the field range the gain from the tissue flattened near 28 dB above 1 kHz, 27.1 dB to 27.4 dB at
+5 kHz and 26.2 dB to 26.8 dB at 10 kHz over the five corners (ac_field on revision 56af5b3, LNA
+leaves extracted). Spikes then reached the field output and folded at the 20 kHz sampler. Above
+the field pole the field pair's current is small against the current through Cf2, so out follows
+sn through the divider of Cf2 and the load. The plateau is Cin2/(Cin2 + Cf2 + Cp) ·
+Cf2/(Cf2 + CL), about 0.4 × 0.5 or −14 dB with the 10 pF load, against −12.7 dB read at 5 kHz at
+tt.
+
+For a load much larger than Cf2 the plateau equals ωp·Cf2/gm, the field pole over the right-half-plane
+zero gm/(2π·Cf2), which lies near 750 Hz with the pair's 47 nS. The pole must stay between 100 Hz
+and 300 Hz, and Cf2 is set by the 0 dB field gain against Cin2. A larger load therefore lowers the
+plateau only with the same factor of gm: 8 dB needs 2.5 times the field tail, which posta_bias
+sets, or a field-only output mirror of that ratio, and 15 pF more load. A cancelling path, a
+follower driving the out plate of the field Cf2 so that its current does not reach out, needs a
+bias of its own and still leaves the feedthrough of the 0.96 pF spike Cf2. A lowpass between out
+and the buffer needs no current and no more capacitance, so it was chosen.
+
+The field load is now split. 1.3 pF stays on out and 4 pF sits behind 74 MΩ of 2 kΩ/sq poly
+(res_xhigh_po, 0.35 µm by 9968 µm), and the buffer takes the node between them (lowpass). Below the
+RC's 540 Hz both capacitors load the field pair and set the field pole, and above it the
+feedthrough at out, now near 33 dB from the tissue, is filtered by the RC. In the spike range the
+RC is opened at both ends and parked on vcm, and a switch joins lowpass to out.
+
+The split was chosen from copies of the ac_field deck of revision 56af5b3 at ss_cold, ss_hot,
+ff_hot and ff_cold, with the load edited in place and the resistor in eight segments. The table
+gives the lowest upper corner and the highest gain at 5 kHz of each split.
+
+=============  =============  ==========  ===================  ======================
+Load on out    Behind R       R           Lowest f_high_field  Highest gain at 5 kHz
+=============  =============  ==========  ===================  ======================
+10 pF          none           none        125.7 Hz             27.4 dB
+2.5 pF         5.0 pF         63 MΩ       113.9 Hz             14.2 dB
+1.3 pF         5.0 pF         63 MΩ       121.7 Hz             15.4 dB
+1.3 pF         4.0 pF         63 MΩ       138.3 Hz             17.1 dB
+1.3 pF         4.0 pF         74 MΩ       132.0 Hz             15.8 dB
+none           5.0 pF         63 MΩ       130.0 Hz             16.7 dB
+none           4.0 pF         84 MΩ       134.5 Hz             16.0 dB
+=============  =============  ==========  ===================  ======================
+
+The split of 1.3 pF and 4 pF behind 74 MΩ keeps the lower field corner above its former lowest
+value and leaves 4 dB to the row field_stop.
+
+The table below gives ac_field at the five corners before (revision 56af5b3) and after
+(revision b09d3d2), both with the LNA leaves extracted.
+
+=========  ===================  ===================  ===================  ==================
+Corner     Gain at 5 kHz        Gain at 10 kHz       f_high_field         Gain at 10 Hz
+=========  ===================  ===================  ===================  ==================
+tt         27.34 → 13.28 dB     26.58 → 6.59 dB      141.9 → 156.8 Hz     39.99 → 39.99 dB
+ss_cold    27.24 → 11.06 dB     26.42 → 4.28 dB      125.7 → 131.7 Hz     39.88 → 39.88 dB
+ss_hot     27.11 → 10.94 dB     26.18 → 4.04 dB      132.0 → 143.1 Hz     39.88 → 39.88 dB
+ff_hot     27.29 → 15.56 dB     26.57 → 8.97 dB      176.9 → 204.4 Hz     40.11 → 40.11 dB
+ff_cold    27.41 → 15.68 dB     26.76 → 9.17 dB      154.8 → 172.9 Hz     40.05 → 40.05 dB
+=========  ===================  ===================  ===================  ==================
+
+The table below gives the other rows that the band stage can move, at tt and at the corner where
+each has least margin, before (revision 56af5b3) and after (revision b09d3d2). tone_swing and
+channel_modes before are the sign-off run of revision 30c62cd, whose circuits are those of 56af5b3.
+field_swing_peak is the release at the positive peak.
+
+================  =========  ==============  ==============
+Row               Corner     Before          After
+================  =========  ==============  ==============
+f_high_spike      tt         8651 Hz         8626 Hz
+f_high_spike      ss_hot     6990 Hz         6970 Hz
+gain_spike        tt         60.13 dB        60.13 dB
+gain_spike        ff_cold    60.30 dB        60.29 dB
+thd_spike         tt         0.030%          0.039%
+thd_spike         ss_cold    0.081%          0.086%
+thd_spike_swing   tt         0.100%          0.081%
+thd_spike_swing   ss_cold    0.274%          0.280%
+pm_bpf_spike      tt         91.48°          91.47°
+pm_bpf_spike      ff_hot     91.30°          91.29°
+pm_bpf_field      tt         89.55°          96.72°
+pm_bpf_field      ff_cold    89.45°          96.08°
+noise_spike       tt         2.778 µVrms     2.778 µVrms
+noise_spike       ff_hot     3.051 µVrms     3.051 µVrms
+noise_field       tt         1.823 µVrms     1.822 µVrms
+noise_field       ss_hot     1.925 µVrms     1.923 µVrms
+field_swing_hot   tt         0.352%          0.351%
+field_swing_hot   ff_hot     0.9988%         0.9992%
+field_lna_center  ss_hot     11.70 mV        11.70 mV
+field_swing_peak  ff_hot     0.956%          0.955%
+function_modes    tt         39.72 dB        39.77 dB
+================  =========  ==============  ==============
+
+The field phase margin rises, lowest now 95.4° at ff_hot, because out carries less load above the
+RC's zero. field_swing_hot at ff_hot stays the LNA's own distortion (1.16) and keeps 0.0008% to its
+limit.
+
+The body of res_xhigh_po is a behavioural resistor in the kit's model and makes no noise in ngspice,
+so noise_field leaves the resistor out. With a linear 73.5 MΩ in its place noise_field at ss_hot
+reads 1.9266 µVrms against 1.9234 µVrms (revision b09d3d2). That is the 0.12 µVrms at the tissue
+that 4kTR over 1 Hz to 100 Hz behind 40 dB gives, added in quadrature.
+
+Over 30 fixed-seed mismatch samples at tt (``signoff sim --samples 30``, revision b09d3d2) the gain
+at 5 kHz lies between 13.18 dB and 13.31 dB and at 10 kHz between 6.43 dB and 6.65 dB. f_high_field
+lies between 145.0 Hz and 167.1 Hz and the gain at 10 Hz between 39.93 dB and 40.00 dB. One sample
+needed source stepping for its operating point, and none fell back to a transient one. At the
+thirteen crossings (doc/crossings.rst, Section 4.8) every ac_field figure is met.
+
+2.9 Field lowpass on the spike output
+-------------------------------------
+With the RC left on out behind the spike-range switch, ac_spike read 5818 Hz at ss_hot against
+6990 Hz, because the poly's 0.3 pF to substrate hangs on out through the resistor's own length. The
+RC is now opened at both ends in the spike range, which gave 6894 Hz. Its switches and the bypass
+are 0.42/0.15 devices and the lowpass wire is 2 fF, which gives 6970 Hz.
+
+2.10 Operating point over mismatch with the segmented resistor
+---------------------------------------------------------------
+With the lowpass resistor drawn as eight 9.2 MΩ segments, 11 of 30 mismatch samples of ac_field at
+tt printed "out of range for ^" in the resistor's body before gmin stepping, which voids a run. The
+nodes between the segments are held by the kit's behavioural body alone, whose voltage coefficient
+turns negative at a few kilovolts, so a wild first Newton step runs away there. The resistor is one
+device now, and none of the same 30 samples prints an error. A drawn resistor's segments will need
+the same check on their extracted netlist.
+
 3. Buffer
 =========
 

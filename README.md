@@ -29,7 +29,9 @@ for the Active Semiconductor Neural Probe, Sections II-B and II-C), with the dev
 clocked by the sampling clock, so its corner is fs·Cs/(2π·Cf2) and holds across process and
 temperature. In the field range that resistor is gated off and the pseudo-resistors set the corner. The
 band stage's OTA drives its output through mirrors alone, and the buffer has complementary input
-pairs, so both swing ±0.5 V about vcm at 1.62 V, which a 500 µV spike at 60 dB needs.
+pairs, so both swing ±0.5 V about vcm at 1.62 V, which a 500 µV spike at 60 dB needs. In the field
+range the buffer takes the band stage's output through a lowpass of 74 MΩ and 4 pF near 540 Hz,
+which the spike range bypasses, so spikes are filtered ahead of the sampler in that range.
 
 The LNA core is drawn. `layout/posta_lna.py` (gdstk) draws posta_lna_ota and posta_lna_fb with its
 own device drawings and hand-placed wiring: the input pair as 2 × 12 two-finger units per side in a
@@ -114,7 +116,9 @@ corners that the limits name.
 The drawn core's own row, the LNA's spike-band noise alone on the extracted core (lna_noise in
 `signoff/posta_lna.toml`), is the last line of the table. The datasheet (`doc/datasheet.rst`) gives
 every row at every corner, the reset timing, the noise model's terms and the curves below, which
-`python3 -m posta.plots` draws from the tt runs of the same sign-off run.
+`python3 -m posta.plots` draws from the tt runs of the same sign-off run. The field-range curve is
+drawn from ac_field at tt on revision b09d3d2 instead, with the field lowpass, and the results
+table gets the row field_stop with the next sign-off run.
 
 ![Spike range from the sampled multitone and from AC](doc/plots/spike_response.png)
 ![Field range](doc/plots/field_response.png)
@@ -124,9 +128,11 @@ every row at every corner, the reset timing, the noise model's terms and the cur
 The noise, AC and stability rows hold the sampling clock still, so in the spike range they are
 estimates of a clocked circuit (ngspice has no periodic noise analysis). Gain, THD, the spike
 highpass, start-up and the range change are transients with the clock running and are taken from
-the held samples. In the field range the response flattens near 28 dB above 1 kHz, where the band
-stage's capacitive feedthrough into its load takes over from its gm-C pole. No row covers that
-region.
+the held samples. In the field range the band stage's capacitive feedthrough would hold the gain
+near 28 dB above 1 kHz. The field lowpass filters it, and the row field_stop holds the gain at
+5 kHz and at 10 kHz to 20 dB or less. ac_field on revision b09d3d2 reads 10.9 dB to 15.7 dB at
+5 kHz and 4.0 dB to 9.2 dB at 10 kHz over the five corners, and 15.6 dB at 5 kHz at worst over
+the crossings (doc/design_notes.rst, Section 2.8).
 
 channel and channel_modes drive posta_channel with its controller co-simulated. ngspice's d_cosim
 runs the flow's routed gate netlist with the kit's cell models in Icarus, behind XSPICE bridges with
