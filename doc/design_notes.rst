@@ -393,8 +393,9 @@ ff_cold    27.41 → 15.68 dB     26.76 → 9.17 dB      154.8 → 172.9 Hz     
 =========  ===================  ===================  ===================  ==================
 
 The table below gives the other rows that the band stage can move, at tt and at the corner where
-each has least margin, before (revision 56af5b3) and after (revision b09d3d2). tone_swing and
-channel_modes before are the sign-off run of revision 30c62cd, whose circuits are those of 56af5b3.
+each has least margin, before (revision 56af5b3) and after (revision b09d3d2). tone_swing,
+stab_buf and channel_modes before are the sign-off run of revision 30c62cd, whose circuits are
+those of 56af5b3.
 field_swing_peak is the release at the positive peak.
 
 ================  =========  ==============  ==============
@@ -412,6 +413,7 @@ pm_bpf_spike      tt         91.48°          91.47°
 pm_bpf_spike      ff_hot     91.30°          91.29°
 pm_bpf_field      tt         89.55°          96.72°
 pm_bpf_field      ff_cold    89.45°          96.08°
+pm_buf            ff_cold    64.42°          64.39°
 noise_spike       tt         2.778 µVrms     2.778 µVrms
 noise_spike       ff_hot     3.051 µVrms     3.051 µVrms
 noise_field       tt         1.823 µVrms     1.822 µVrms
