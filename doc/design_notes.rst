@@ -328,6 +328,17 @@ sequence, with the LNA's own loop closed. In the run the servo loop crosses one 
 0.89 Hz with 77° to 89° of margin, and with the reset on or in preset its gain stays 32 dB or more
 under one (tt, ss_cold and ff_hot, schematic).
 
+With the leaves extracted (``signoff sim`` over 30 fixed-seed mismatch samples, ac_field on
+revision 5456792 and field_hot on 098e6df) ac_field put the LNA output 9.0 mV below to 4.5 mV above vcm at tt
+(σ 2.8 mV) and 15.6 mV below to 8.3 mV above at ff_hot (σ 5.6 mV), with f_low_field from 0.64 Hz
+to 1.02 Hz and from 0.40 Hz to 0.66 Hz. field_hot at ff_hot, released at a zero crossing, read
+0.17% to 0.27% (σ 0.03%) with the LNA centre 0.5 mV to 23.4 mV from vcm (σ 5.3 mV), against 0.90%
+to 1.35% and up to 47 mV with the pseudo-resistors across Cf (1.16). The servo pair was first
+W 4, L 4, and over 30 samples at tt on the schematic the output then lay 14 mV below to 10 mV
+above vcm (σ 5.8 mV), with one sample of field_hot at ff_hot 25.5 mV from vcm. Larger mirrors
+halved that but put a pole near 25 Hz on each 16-unit diode, which raised the 10 Hz gain by up
+to 0.4 dB, so only the pair grew, to W 8, L 8.
+
 1.18 Servo return element in two sections
 -----------------------------------------
 The first return was two of the former elements in series. At ff_hot the LNA output sat at the top

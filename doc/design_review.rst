@@ -341,6 +341,21 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        0.03% to 0.96% (ff_hot), field_lna_center 0.6 mV to 11.7 mV. Over 30 mismatch samples at
        ff_hot 12 miss 1% and 3 miss 25 mV, and the fs crossings at 70 °C miss both rows
        (doc/crossings.rst, 4.6). Listed in signoff/pending.
+   * - R28
+     - In the field range the gain flattened near 28 dB above 1 kHz (12 dB under the passband),
+       where the band stage's capacitive feedthrough into its load took over from its gm-C pole, so
+       spikes reached the field output and folded at the 20 kHz sampler.
+     - Serious
+     - The field load is split into 1.3 pF on the band-stage output and 4 pF behind 74 MΩ of
+       poly, and the buffer takes the node between them, a second pole near 540 Hz. In the spike
+       range the RC is opened at both ends and parked on vcm (doc/design_notes.rst, 2.8 to 2.10).
+       A new row, field_stop, holds the gain from the tissue at 5 kHz and 10 kHz at 20 dB or
+       less, and the field_response curve shows it.
+     - tests/test_post.py: a falling stopband, one rising to a resonance at 10 kHz, and a sweep
+       short of 10 kHz that fails. ``signoff sim`` of ac_field, revision b09d3d2, extracted LNA
+       leaves: 10.9 dB to 15.7 dB at 5 kHz and 4.0 dB to 9.2 dB at 10 kHz over the five corners,
+       13.2 dB to 13.3 dB at 5 kHz over 30 samples at tt, and 15.6 dB or less at the thirteen
+       crossings. The spike rows moved by 0.3% or less.
    * - R29
      - The routed controller at transistor level in the channel benches made channel about 30
        times slower (4320 s against 148 s at tt) and restarted its sequence in 11 of 30 mismatch
@@ -357,6 +372,49 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        its cycle (4.3 min and 4.6 min a run). Over 30 mismatch samples at tt every sample was exact
        (``signoff sim`` on revision 75bb99a, which ``make ctrl-mc`` repeats; doc/design_notes.rst,
        5.4).
+   * - R30
+     - The noise model read below the transistors by about the same amount on changed copies of
+       the LNA whose ratio it followed, so a term was missing. model_agree read 1.10 dB to 1.33 dB
+       over the five corners on the extracted core.
+     - Serious
+     - The missing term is the input pair's gate capacitance, which the loop deck's source in series
+       with inp left out of the noise gain (doc/design_notes.rst, 6.5). The model adds it as
+       (1 + Cg/Cin)² on each input, prints each term's share, and carries the DC servo's noise
+       current into vint as a term of its own (doc/design_notes.rst, 1.17).
+     - tests/test_model.py: the gate term and the servo term of known answers, shares summing to
+       one. ``signoff sim`` of the model bench on revision f7d87fa, extracted LNA leaves:
+       model_agree 0.35 dB to 0.49 dB over the five corners. With the servo (schematic leaves,
+       revision 035ce0e and later) 0.33 dB at tt, and the servo term is 3 nVrms of 2.77 µVrms.
+   * - R31
+     - Area. The LNA's preset-only compensation capacitor is 26 pF, about a quarter of the OTA's
+       drawn box, and the area a channel is a headline figure for a multichannel chip.
+     - Minor
+     - Not yet acted on. The servo leaf adds 0.018 mm² to the drawn core (0.124 mm² against
+       0.108 mm²), its 20 pF integrator lying over its devices, and the field lowpass adds a
+       9968 µm strip of poly and 4 pF to the band stage, which is not drawn yet. The floorplan and
+       the area a channel are left to the drawing of every leaf.
+     - The drawn leaf areas of ``signoff run signoff/posta_lna.toml`` (doc/datasheet.rst).
+   * - R32
+     - A servo that returns through a capacitor alone cannot carry DC, so an ideal integrator
+       ramps to supply the pseudo-resistors' current and rails within about a minute at a hot
+       skewed corner.
+     - Serious
+     - The servo's return element carries the DC of inn and no element sits across Cf, so the
+       integrator has nothing to ramp for. Its DC gain is bounded by the junctions on vint and
+       its mirrors' output conductance: 47 dB at tt and ss_cold, 32 dB at sf_hot_rclow and 29 dB
+       at ff_hot (schematic, doc/design_notes.rst, 1.17). The integrator is preset to vcm_lna with
+       the LNA.
+     - field_hot's LNA centre and drift at every corner and at the crossings, and ac_field's
+       dc_lna_out_mv, the true steady state, at every corner and crossing.
+   * - R33
+     - A switched servo is frozen when the field benches hold the clock, so ac_field would read the
+       pseudo-resistors' corner, and a transient measure of a 1 Hz corner costs over an hour.
+     - Serious
+     - The servo is continuous-time, its Gm a weak-inversion pair biased from ib, so .ac and
+       .noise describe it exactly: f_low_field is ac_field's corner and the field noise
+       noise_field's (doc/design_notes.rst, 1.17).
+     - ac_field and noise_field at every corner, and stab_lna's servo loop in each state of the
+       reset sequence (row pm_lna_servo).
    * - R36
      - The clean-clone sign-off run took up to 43 minutes on a slower machine, the transistor-level
        power-up bench takes minutes a sample, and a multiplexed version with every row on each
