@@ -245,7 +245,7 @@ band of 300 Hz to 5 kHz. At tt the model gives an SNR of 18.2, 36.5, 72.9 and 18
 The rows thd_spike (250 µV) and thd_spike_swing (500 µV) of Table 5.1 give the THD of a 1 kHz tone in
 the spike range, and field_swing_hot and field_swing_peak that of a 5 mVpp, 10 Hz field potential.
 The table gives the largest tone peak at the tissue with 1% THD in each range, from ``make
-tone-limit`` on revision 135aa89 (extracted LNA leaves, other blocks from schematic). It runs
+tone-limit`` on revision 098e6df (extracted LNA leaves, other blocks from schematic). It runs
 tone_swing (1 kHz) and field_hot (10 Hz, LNA reset released at a zero crossing) at three peaks and
 two more between the last two that bracket 1%, and interpolates the THD on logarithmic scales. The
 field THD is fitted over a straight baseline, as in the sign-off rows.
@@ -253,16 +253,17 @@ field THD is fitted over a straight baseline, as in the sign-off rows.
 =======  ==================  ==================
 Corner   Spike range, 1 kHz  Field range, 10 Hz
 =======  ==================  ==================
-tt       797 µV              above 6 mV
-ss_cold  717 µV              above 6 mV
-ss_hot   706 µV              5.06 mV
-ff_hot   833 µV              2.50 mV
-ff_cold  874 µV              above 6 mV
+tt       809 µV              above 6 mV
+ss_cold  724 µV              above 6 mV
+ss_hot   714 µV              5.92 mV
+ff_hot   846 µV              5.90 mV
+ff_cold  895 µV              above 6 mV
 =======  ==================  ==================
 
-At ff_hot the field range reaches 1% THD at the 2.5 mV peak of a 5 mVpp field potential itself
-(1.00%), and 2.9 mV to 4 mV peaks read 1.11% to 1.18%, because the LNA's pseudo-resistors rectify
-the swing at 70 °C. The largest tone tried in the field range was 6 mV peak.
+In the field range the 2.5 mV peak of a 5 mVpp field potential reads 0.17% to 0.32%, and at 70 °C
+the THD rises past 1% only between 5.2 mV and 6 mV peak, where the LNA output swings 0.6 V about
+vcm. The largest tone tried in the field range was 6 mV peak. The spike range reaches 1% between
+714 µV (ss_hot) and 895 µV (ff_cold).
 
 8. Curves
 =========
