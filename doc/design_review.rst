@@ -341,6 +341,23 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        0.03% to 0.96% (ff_hot), field_lna_center 0.6 mV to 11.7 mV. Over 30 mismatch samples at
        ff_hot 12 miss 1% and 3 miss 25 mV, and the fs crossings at 70 °C miss both rows
        (doc/crossings.rst, 4.6). Listed in signoff/pending.
+   * - R27
+     - The LNA pseudo-resistors across Cf rectified a 5 mVpp field potential at 70 °C: at the skewed
+       crossings the field output missed 1% (1.5% to 2.2%), the LNA centre sat up to 94 mV from
+       vcm, and f_low_field spanned 0.005 Hz cold to 1.8 Hz hot.
+     - Serious
+     - A continuous-time DC servo, posta_lna_sv, sets the field highpass: a 31 pA weak-inversion
+       pair with 16 to 1 mirrors (28 pS) into 20 pF, returning to inn through four units of Cf and,
+       for DC, through two diode-connected pfets in antiparallel. Nothing else sits across Cf.
+       The leaf is drawn with posta_lna_fb redrawn, and a planted fault draws its Cint a quarter
+       size (doc/design_notes.rst, 1.17 to 1.23).
+     - ``signoff run signoff/posta_lna.toml``: DRC, LVS and extraction clean on the three leaves,
+       lna_noise 2.70 µVrms to 3.10 µVrms. Over the thirteen crossings (``make crossings`` on
+       revision 098e6df, doc/crossings.rst, 4.9) f_low_field 0.45 Hz to 1.04 Hz, field_hot 0.17%
+       to 0.30% released at a zero crossing and up to 0.70% at either peak, LNA centre 22.3 mV or
+       less, lna_swing 0.83% or less, the output's steady DC within 4.1 mV of vcm, and the servo
+       margin 59° or more. Over 30 samples at ff_hot field_hot read 0.17% to 0.27%, centre 23.4 mV
+       or less. The five corners are in the README's table.
    * - R28
      - In the field range the gain flattened near 28 dB above 1 kHz (12 dB under the passband),
        where the band stage's capacitive feedthrough into its load took over from its gm-C pole, so

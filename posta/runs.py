@@ -12,6 +12,8 @@ SUMMARY = re.compile(r"^(\S+) (\S+)((?: \w+=\S+)*): (.*)$")
 FIGURE = re.compile(r"^([A-Za-z]\w*)=(\S+)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+) (\S+) \((.*)\) at (\S+)(?: \w+=\S+)*$")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
+CUT_SHORT = re.compile(r"^([A-Za-z]\w*=\S+) and (\d+) more$")
+LOGGED = re.compile(r"^([A-Za-z]\w*) = (\S+)$")
 
 # ngspice log lines that show an operating point found only by a fallback,
 # or not at all
@@ -51,16 +53,36 @@ class Run:
 #  Output of one run
 # ------------------------------------------------------------------------------
 
-def parse_output(text, bench, corner):
+def logged_figures(folder, bench, corner):
+    """Every "name = value" line that the bench's post or command printed in
+    its run folder, for a result line that signoff cut short."""
+    figures = {}
+    for name in ("post.log", "command.log"):
+        for log in sorted(Path(folder).glob(f"spec/{bench}/{corner}/{name}")):
+            for line in log.read_text(errors="replace").splitlines():
+                if match := LOGGED.match(line.strip()):
+                    try:
+                        figures[match.group(1)] = float(match.group(2))
+                    except ValueError:
+                        pass
+    return figures
+
+
+def parse_output(text, bench, corner, folder=None):
     """Figures, judged rows, notes and error of the text that signoff sim
-    prints for one bench at one corner."""
+    prints for one bench at one corner. A result line cut short ("and 6
+    more") is completed from the run folder's logs."""
     figures, rows, notes, error = {}, [], [], ""
     lines = text.splitlines()
     summary = SUMMARY.match(lines[0]) if lines else None
     if summary is None or summary.group(1) != bench or summary.group(2) != corner:
         return figures, rows, notes, f"no result line for {bench} at {corner}"
 
-    for item in summary.group(4).split(", "):
+    items = summary.group(4).split(", ")
+    cut = CUT_SHORT.match(items[-1].strip())
+    if cut:
+        items[-1] = cut.group(1)
+    for item in items:
         match = FIGURE.match(item.strip())
         if not match:
             error = summary.group(4)
@@ -70,6 +92,13 @@ def parse_output(text, bench, corner):
         except ValueError:
             error = summary.group(4)
             break
+    if cut and not error:
+        logged = logged_figures(folder, bench, corner) if folder else {}
+        extra = {name: value for name, value in logged.items() if name not in figures}
+        if len(extra) < int(cut.group(2)):
+            error = f"{cut.group(2)} figures cut from the result line and not found in the run's logs"
+        else:
+            figures.update(extra)
 
     for line in lines[1:]:
         if match := ROW.match(line):
@@ -107,7 +136,7 @@ def load(tag, bench, corner, out):
         stderr = (folder / "sim.err").read_text()
     except (OSError, ValueError):
         return Run(tag, bench, corner, -1, error="not run")
-    figures, rows, notes, error = parse_output(stdout, bench, corner)
+    figures, rows, notes, error = parse_output(stdout, bench, corner, folder)
     notes += [note for note in log_notes(folder) if note not in notes]
     if code != 0 and not error and not rows:
         error = (stderr.strip().splitlines() or ["signoff sim failed"])[-1]

@@ -26,6 +26,34 @@ row f_low_field, missed on the schematic: 5.28 Hz (at most 2) at fs_hot_rclow
 """
 
 
+CUT = """\
+model tt: model_uvrms=2.77, gate_penalty=1.25 and 2 more
+row model_agree, met on the schematic: 0.33 dB (at most 1.5) at tt
+"""
+
+
+def test_line_cut_short_is_completed_from_the_log(tmp_path):
+    log = tmp_path / "spec" / "model" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("model_uvrms = 2.77\ngate_penalty = 1.25\nagree_db = 0.33\nsnr_50uv = 18.2\n")
+    figures, rows, _, error = runs.parse_output(CUT, "model", "tt", tmp_path)
+    assert error == ""
+    assert figures == {"model_uvrms": 2.77, "gate_penalty": 1.25, "agree_db": 0.33, "snr_50uv": 18.2}
+    assert rows[0].value == 0.33
+
+
+def test_line_cut_short_without_its_log_fails(tmp_path):
+    _, _, _, error = runs.parse_output(CUT, "model", "tt", tmp_path)
+    assert "cut" in error
+    _, _, _, error = runs.parse_output(CUT, "model", "tt")
+    assert "cut" in error
+    log = tmp_path / "spec" / "model" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("agree_db = 0.33\n")
+    _, _, _, error = runs.parse_output(CUT, "model", "tt", tmp_path)
+    assert "cut" in error
+
+
 def test_figures_rows_and_notes():
     figures, rows, notes, error = runs.parse_output(MET, "stab_lna", "ss_cold_rclow")
     assert error == ""
