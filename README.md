@@ -150,14 +150,16 @@ ctrl_powerup, the power-up sequence with every output edge on its cycle, at tt a
 
 The field rows fit the tone's harmonics together with a straight baseline, because a field peak
 stored at a reset release and the rectified centre still drift in the fit window. The LNA output's
-centre is judged by a row of its own (doc/design_notes.rst, Section 1.16).
+centre is judged by a row of its own (doc/design_notes.rst, Section 1.16). The servo's own loop is
+judged in stab_lna with the LNA's loop closed, broken at its sense input in each state of the reset
+sequence (row pm_lna_servo).
 
-What is not met stands in `signoff/pending`, which CI prints, so the run ends in SIGNOFF OPEN. Every
-row of the table is met at the five corners. The open items are misses outside them: the field path
-and the LNA swing at the 70 °C crossings and over mismatch at ff_hot, where the LNA's
-pseudo-resistors rectify the swing, and the LNA's static input offset, which lna_release reads at
-three high-resistance crossings and in 4 of 30 mismatch samples (doc/crossings.rst, Sections 4.0,
-4.6 and 4.7).
+What is not met stands in `signoff/pending`, which CI prints. Every row of the table is met at
+the five corners. The open items are misses outside them: the LNA's static input offset, which
+lna_release reads at three high-resistance crossings and in 4 of 30 mismatch samples, and the
+stretch noise row at fs_hot_rchigh (doc/crossings.rst, Sections 4.0 and 4.9). With the DC servo
+every field_hot and lna_swing figure is met at the thirteen crossings and over 30 mismatch samples
+at ff_hot.
 
 The controller (`rtl/posta_ctrl.sv`) synchronises rst_n and mode to clk and drives the resets of
 the core. The table below gives its phases in clock cycles.
