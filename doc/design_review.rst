@@ -442,7 +442,10 @@ The table gives each finding in the project's words. Severity is the reviewers' 
        simulated time instead of 66.3 ms).
      - ``.ci/run`` on a clean clone of revision 30c62cd with an empty HOME: 25.6 minutes on 8 cores,
        the channel's rows 1105 s and its three planted faults 296 s. The longest run was
-       channel_modes at tt, 420 s, and ctrl_powerup took 253 s at tt and 247 s at ss_cold.
+       channel_modes at tt, 420 s, and ctrl_powerup took 253 s at tt and 247 s at ss_cold. On a
+       clean clone of revision cc50776 (DC servo, field lowpass, four faults) it took 36.4 minutes,
+       the rows 1618 s and the faults 466 s, with channel_modes at tt 628 s, over the 30 minutes
+       aimed at.
 
 4. Records of section 3
 =======================

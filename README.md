@@ -71,53 +71,55 @@ corners that the limits name.
 
 | Row | Limit | Worst | Corner | Result | Source |
 |---|---|---|---|---|---|
-| Input noise, 300 Hz to 5 kHz, spike range | ≤ 7 uVrms | 3.051 uVrms | ff_hot | met | extracted LNA |
-| Input noise, 300 Hz to 5 kHz, spike range, stretch | ≤ 4 uVrms (stretch) | 3.051 uVrms | ff_hot | stretch met | extracted LNA |
-| Input noise, 1 Hz to 100 Hz, field range | ≤ 9 uVrms | 1.924 uVrms | ss_hot | met | extracted LNA |
-| Gain at 1 kHz, spike range | 58 to 62 dB | 59.9 to 60.3 dB | ss_hot, ff_cold | met | extracted LNA |
-| Gain at 10 Hz, field range | 38 to 42 dB | 39.88 to 40.11 dB | ss_cold, ff_hot | met | extracted LNA |
-| Upper corner, spike range | ≥ 5000 Hz | 6990 Hz | ss_hot | met | extracted LNA |
-| Lower corner, spike range | 150 to 400 Hz | 288.3 to 292.8 Hz | ff_hot, ss_cold | met | extracted LNA |
-| Lower corner, field range | ≤ 2 Hz | 0.7112 Hz | ff_hot | met | extracted LNA |
-| Upper corner, field range | 100 to 300 Hz | 125.7 to 176.9 Hz | ss_cold, ff_hot | met | extracted LNA |
-| THD at 250 uV peak and 1 kHz, spike range | ≤ 1 % | 0.08137 % | ss_cold | met | extracted LNA |
-| Supply power with the bias reference, typical corner | ≤ 24 uW | 15.45 uW | tt | met | extracted LNA, controller gates in Icarus |
-| Sampled gain at 1 kHz after power-up, spike range | 58 to 62 dB | 59.9 to 60.3 dB | ss_hot, ff_cold | met | extracted LNA, controller gates in Icarus |
-| Sampled field-range gain after a change from the spike range | 38 to 42 dB | 39.72 dB | tt | met | extracted LNA, controller gates in Icarus |
+| Input noise, 300 Hz to 5 kHz, spike range | ≤ 7 uVrms | 3.122 uVrms | ff_hot | met | extracted LNA |
+| Input noise, 300 Hz to 5 kHz, spike range, stretch | ≤ 4 uVrms (stretch) | 3.122 uVrms | ff_hot | stretch met | extracted LNA |
+| Input noise, 1 Hz to 100 Hz, field range | ≤ 9 uVrms | 1.946 uVrms | ss_hot | met | extracted LNA |
+| Gain at 1 kHz, spike range | 58 to 62 dB | 59.81 to 60.12 dB | ss_hot, ff_cold | met | extracted LNA |
+| Gain at 10 Hz, field range | 38 to 42 dB | 39.82 to 40.08 dB | ss_hot, ff_cold | met | extracted LNA |
+| Upper corner, spike range | ≥ 5000 Hz | 6844 Hz | ss_hot | met | extracted LNA |
+| Lower corner, spike range | 150 to 400 Hz | 287 to 292.3 Hz | ff_hot, ss_cold | met | extracted LNA |
+| Lower corner, field range | ≤ 2 Hz | 1.115 Hz | ff_cold | met | extracted LNA |
+| Upper corner, field range | 100 to 300 Hz | 142.3 to 221.4 Hz | ss_hot, ff_cold | met | extracted LNA |
+| THD at 250 uV peak and 1 kHz, spike range | ≤ 1 % | 0.08556 % | ss_cold | met | extracted LNA |
+| Supply power with the bias reference, typical corner | ≤ 24 uW | 15.62 uW | tt | met | extracted LNA, controller gates in Icarus |
+| Sampled gain at 1 kHz after power-up, spike range | 58 to 62 dB | 59.81 to 60.13 dB | ss_hot, ff_cold | met | extracted LNA, controller gates in Icarus |
+| Sampled field-range gain after a change from the spike range | 38 to 42 dB | 39.69 dB | tt | met | extracted LNA, controller gates in Icarus |
 | Start-up from the supply ramp to a settled output | ≤ 20 ms | 6.625 ms | tt | met | extracted LNA, controller gates in Icarus |
-| Phase margin, low-noise amplifier | ≥ 45 deg | 85.38 deg | ff_cold | met | extracted LNA |
-| Phase margin, band-setting stage, spike range | ≥ 45 deg | 91.3 deg | ff_hot | met | extracted LNA |
-| Phase margin, band-setting stage, field range | ≥ 45 deg | 89.45 deg | ff_cold | met | extracted LNA |
-| Phase margin, output buffer with the sampling load | ≥ 45 deg | 64.42 deg | ff_cold | met | extracted LNA |
-| Gain at 1 kHz, spike range, over mismatch | 58 to 62 dB | 60.12 to 60.16 dB | tt | met | extracted LNA |
-| THD at 250 uV peak and 1 kHz, spike range, over mismatch | ≤ 1 % | 0.1204 % | ss_cold | met | extracted LNA |
-| Model spike-band noise against the transistors | ≤ 1.5 dB | 1.331 dB | ff_hot | met | model |
-| Model SNR of 50 uV spikes through the electrode, stretch | ≥ 10 (stretch) | 18.23 | ss_hot | stretch met | model |
+| Phase margin, low-noise amplifier | ≥ 45 deg | 85.39 deg | ff_cold | met | extracted LNA |
+| Phase margin, band-setting stage, spike range | ≥ 45 deg | 91.38 deg | ff_hot | met | extracted LNA |
+| Phase margin, band-setting stage, field range | ≥ 45 deg | 95.4 deg | ff_hot | met | extracted LNA |
+| Phase margin, output buffer with the sampling load | ≥ 45 deg | 64.41 deg | ff_cold | met | extracted LNA |
+| Gain at 1 kHz, spike range, over mismatch | 58 to 62 dB | 59.97 to 60 dB | tt | met | extracted LNA |
+| THD at 250 uV peak and 1 kHz, spike range, over mismatch | ≤ 1 % | 0.1429 % | ss_cold | met | extracted LNA |
+| Model spike-band noise against the transistors | ≤ 1.5 dB | 0.4949 dB | ss_cold | met | model |
+| Model SNR of 50 uV spikes through the electrode, stretch | ≥ 10 (stretch) | 16.1 | ff_hot | stretch met | model |
 | Controller bench failures against its model | ≤ 0 | 0 | tt | met | RTL and gates, Icarus |
 | Unknown controller outputs after reset, Icarus | ≤ 0 | 0 | tt | met | RTL and gates, Icarus |
 | Worst setup slack at the slow and fast corners | ≥ 0 ns | 39997 ns | tt | met | OpenROAD flow |
 | Worst hold slack at the slow and fast corners | ≥ 0 ns | 0.1317 ns | tt | met | OpenROAD flow |
 | Routing violations after the flow | ≤ 0 | 0 | tt | met | OpenROAD flow |
-| LNA inverting input from vcm, field range | ≤ 20 mV | 1.018 mV | ss_cold | met | extracted LNA |
-| LNA non-inverting input from vcm, field range | ≤ 20 mV | 0.09406 mV | ss_cold | met | extracted LNA |
-| Band-stage summing node from vcm, field range | ≤ 20 mV | 0.5338 mV | ff_hot | met | extracted LNA |
-| LNA inverting input from vcm, spike range | ≤ 20 mV | 0.9611 mV | ss_cold | met | extracted LNA |
-| LNA non-inverting input from vcm, spike range | ≤ 20 mV | 0.09903 mV | ff_cold | met | extracted LNA |
+| LNA inverting input from vcm, field range | ≤ 20 mV | 0.9923 mV | ss_cold | met | extracted LNA |
+| LNA non-inverting input from vcm, field range | ≤ 20 mV | 0.1051 mV | ff_cold | met | extracted LNA |
+| Band-stage summing node from vcm, field range | ≤ 20 mV | 0.5366 mV | ff_hot | met | extracted LNA |
+| LNA inverting input from vcm, spike range | ≤ 20 mV | 1.067 mV | ss_cold | met | extracted LNA |
+| LNA non-inverting input from vcm, spike range | ≤ 20 mV | 0.1433 mV | ss_cold | met | extracted LNA |
 | Band-stage summing node from vcm, spike range | ≤ 20 mV | 0.1834 mV | ff_hot | met | extracted LNA |
-| Phase margin, low-noise amplifier in preset | ≥ 45 deg | 55.51 deg | ss_hot | met | extracted LNA |
-| Phase margin, low-noise amplifier with its reset on | ≥ 45 deg | 81.09 deg | ff_cold | met | extracted LNA |
-| LNA input difference 0.1 ms after its reset is released | ≤ 1 mV | 0.9383 mV | ss_cold | met | extracted LNA, controller gates in Icarus |
-| THD of a 5 mVpp, 10 Hz field potential, field range | ≤ 1 % | 0.9988 % | ff_hot | met | extracted LNA |
-| LNA output centre from vcm with a 5 mVpp, 10 Hz field potential | ≤ 25 mV | 11.7 mV | ss_hot | met | extracted LNA |
-| THD at 500 uV peak and 1 kHz, spike range | ≤ 1 % | 0.2741 % | ss_cold | met | extracted LNA |
-| THD of a 5 mVpp, 10 Hz field potential, LNA reset released at either peak | ≤ 1 % | 0.9562 % | ff_hot | met | extracted LNA |
-| LNA output tone in the swing test, peak | ≥ 500 mV | 516.9 mV | ss_hot | met | extracted LNA |
-| THD of the LNA output at 0.5 V peak, harmonics 2 to 9 | ≤ 1 % | 0.8182 % | ss_hot | met | extracted LNA |
-| LNA output from vcm after the reset sequence, over mismatch | ≤ 50 mV | 1.462 mV | ss_cold | met | extracted LNA |
-| LNA output from vcm after the reset sequence, from the top rail | ≤ 50 mV | 1.282 mV | ff_hot | met | extracted LNA |
-| LNA output from vcm after the reset sequence, from the bottom rail | ≤ 50 mV | 1.343 mV | ff_hot | met | extracted LNA |
+| Gain at 5 kHz and at 10 kHz, field range, larger of the two | ≤ 20 dB | 15.52 dB | ff_cold | met | extracted LNA |
+| Phase margin, low-noise amplifier in preset | ≥ 45 deg | 54.95 deg | ss_hot | met | extracted LNA |
+| Phase margin, low-noise amplifier with its reset on | ≥ 45 deg | 81.24 deg | ff_cold | met | extracted LNA |
+| Phase margin, LNA DC servo loop | ≥ 45 deg | 80.93 deg | ff_hot | met | extracted LNA |
+| LNA input difference 0.1 ms after its reset is released | ≤ 1 mV | 0.938 mV | ss_cold | met | extracted LNA, controller gates in Icarus |
+| THD of a 5 mVpp, 10 Hz field potential, field range | ≤ 1 % | 0.321 % | ff_cold | met | extracted LNA |
+| LNA output centre from vcm with a 5 mVpp, 10 Hz field potential | ≤ 25 mV | 9.887 mV | ss_hot | met | extracted LNA |
+| THD at 500 uV peak and 1 kHz, spike range | ≤ 1 % | 0.262 % | ss_cold | met | extracted LNA |
+| THD of a 5 mVpp, 10 Hz field potential, LNA reset released at either peak | ≤ 1 % | 0.7228 % | ff_cold | met | extracted LNA |
+| LNA output tone in the swing test, peak | ≥ 500 mV | 511.2 mV | ss_hot | met | extracted LNA |
+| THD of the LNA output at 0.5 V peak, harmonics 2 to 9 | ≤ 1 % | 0.5318 % | ss_hot | met | extracted LNA |
+| LNA output from vcm after the reset sequence, over mismatch | ≤ 50 mV | 2.683 mV | ss_cold | met | extracted LNA |
+| LNA output from vcm after the reset sequence, from the top rail | ≤ 50 mV | 0.9958 mV | ss_cold | met | extracted LNA |
+| LNA output from vcm after the reset sequence, from the bottom rail | ≤ 50 mV | 0.9607 mV | ss_cold | met | extracted LNA |
 | Controller cells, power-up edges off their expected cycle | ≤ 0 | 0 | tt | met | routed cells, transistors |
-| LNA input noise, 300 Hz to 5 kHz, extracted core | ≤ 7 uVrms | 3.027 uVrms | ff_hot | met | extracted LNA |
+| LNA input noise, 300 Hz to 5 kHz, extracted core | ≤ 7 uVrms | 3.098 uVrms | ff_hot | met | extracted LNA |
 
 <!-- results table end -->
 
@@ -192,10 +194,10 @@ of every configuration in `signoff/`:
 
     make test
 
-`.ci/run` installs what the project uses and runs `make test`. On a clean clone of revision 30c62cd
-with an empty HOME it took 25.6 minutes on 8 cores: the channel's rows 1105 s and its three planted
-faults 296 s. The longest bench is channel_modes, 7.0 minutes for its one run at tt on the extracted
-LNA leaves with the co-simulated controller.
+`.ci/run` installs what the project uses and runs `make test`. On a clean clone of revision cc50776
+with an empty HOME it took 36.4 minutes on 8 cores: the channel's rows 1618 s and its four planted
+faults 466 s. The longest bench is channel_modes, 10.5 minutes for its one run at tt on the extracted
+LNA leaves with the co-simulated controller. The 30 minutes aimed at are exceeded.
 
 Further make targets:
 
