@@ -181,16 +181,16 @@ judged by the power-up row at tt and ss_cold.
 In the field range the band stage's capacitive feedthrough would hold the gain near 28 dB above
 1 kHz. A lowpass of 74 MΩ and 4 pF between the band stage and the buffer filters it, and the row
 field_stop holds the gain from the tissue at 5 kHz and at 10 kHz to 20 dB or less. The table gives
-ac_field on revision b09d3d2 with the LNA leaves extracted, ahead of the next sign-off run.
+ac_field from the sign-off run of Section 5.
 
 =========  =============  ==============  =============
 Corner     Gain, 5 kHz    Gain, 10 kHz    f_high_field
 =========  =============  ==============  =============
-tt         13.28 dB       6.59 dB         156.8 Hz
-ss_cold    11.06 dB       4.28 dB         131.7 Hz
-ss_hot     10.94 dB       4.04 dB         143.1 Hz
-ff_hot     15.56 dB       8.97 dB         204.4 Hz
-ff_cold    15.68 dB       9.17 dB         172.9 Hz
+tt         13.09 dB       6.38 dB         177.3 Hz
+ss_cold    10.89 dB       4.09 dB         154.4 Hz
+ss_hot     10.82 dB       3.88 dB         142.3 Hz
+ff_hot     15.45 dB       8.82 dB         206.6 Hz
+ff_cold    15.52 dB       8.99 dB         221.4 Hz
 =========  =============  ==============  =============
 
 6. Noise model against the transistors

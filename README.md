@@ -126,9 +126,7 @@ corners that the limits name.
 The drawn core's own row, the LNA's spike-band noise alone on the extracted core (lna_noise in
 `signoff/posta_lna.toml`), is the last line of the table. The datasheet (`doc/datasheet.rst`) gives
 every row at every corner, the reset timing, the noise model's terms and the curves below, which
-`python3 -m posta.plots` draws from the tt runs of the same sign-off run. The field-range curve is
-drawn from ac_field at tt on revision b09d3d2 instead, with the field lowpass, and the results
-table gets the row field_stop with the next sign-off run.
+`python3 -m posta.plots` draws from the tt runs of the same sign-off run.
 
 ![Spike range from the sampled multitone and from AC](doc/plots/spike_response.png)
 ![Field range](doc/plots/field_response.png)
@@ -140,9 +138,9 @@ estimates of a clocked circuit (ngspice has no periodic noise analysis). Gain, T
 highpass, start-up and the range change are transients with the clock running and are taken from
 the held samples. In the field range the band stage's capacitive feedthrough would hold the gain
 near 28 dB above 1 kHz. The field lowpass filters it, and the row field_stop holds the gain at
-5 kHz and at 10 kHz to 20 dB or less. ac_field on revision b09d3d2 reads 10.9 dB to 15.7 dB at
-5 kHz and 4.0 dB to 9.2 dB at 10 kHz over the five corners, and 15.6 dB at 5 kHz at worst over
-the crossings (doc/design_notes.rst, Section 2.8).
+5 kHz and at 10 kHz to 20 dB or less. The sign-off run reads 10.8 dB to 15.5 dB at 5 kHz and
+3.9 dB to 9.0 dB at 10 kHz over the five corners, and make crossings 15.5 dB at 5 kHz at worst
+(doc/design_notes.rst, Section 2.8).
 
 channel and channel_modes drive posta_channel with its controller co-simulated. ngspice's d_cosim
 runs the flow's routed gate netlist with the kit's cell models in Icarus, behind XSPICE bridges with
