@@ -352,6 +352,17 @@ def route(cv, buses, x_left):
     return trunks
 
 
+def label_ports(cv, buses, trunks, nets):
+    """Port labels on each net's trunk, or on its bus where it has none."""
+    for net in nets:
+        ys = [y for n, y, _, _ in buses if n == net]
+        if net in trunks:
+            cv.label("m3", net, trunks[net], (min(ys) + max(ys)) / 2)
+        else:
+            x_start = next(x for n, _, x, _ in buses if n == net)
+            cv.label("m2", net, x_start + 0.3, ys[0])
+
+
 def row_buses(row):
     return [(net, y, row.x0, row.x1) for net, y in row.bus_list()]
 
@@ -738,13 +749,8 @@ def draw_fb(params):
             top = max(top, well_top) + 2.0
 
     trunks = route(cv, buses, 1.0)
-    for net in ["vin", "vrefel", "inp", "inn", "out", "vcm_lna", "rstg", "pre", "vdd", "vss"]:
-        ys = [y for n, y, _, _ in buses if n == net]
-        if net in trunks:
-            cv.label("m3", net, trunks[net], (min(ys) + max(ys)) / 2)
-        else:
-            x_start = next(x for n, _, x, _ in buses if n == net)
-            cv.label("m2", net, x_start + 0.3, ys[0])
+    label_ports(cv, buses, trunks, ["vin", "vrefel", "inp", "inn", "out", "vcm_lna", "rstg", "pre",
+                                    "vdd", "vss"])
     return cv
 
 
@@ -893,13 +899,7 @@ def draw_sv(params):
     # band buses first, so vss, vint and inn get the trunks nearest the rows
     buses = unique(buses) + stack.buses
     trunks = route(cv, buses, -0.5)
-    for net in ["inn", "out", "vint", "vcm_lna", "ib", "pre", "vdd", "vss"]:
-        ys = [y for n, y, _, _ in buses if n == net]
-        if net in trunks:
-            cv.label("m3", net, trunks[net], (min(ys) + max(ys)) / 2)
-        else:
-            x_start = next(x for n, _, x, _ in buses if n == net)
-            cv.label("m2", net, x_start + 0.3, ys[0])
+    label_ports(cv, buses, trunks, ["inn", "out", "vint", "vcm_lna", "ib", "pre", "vdd", "vss"])
     return cv
 
 
